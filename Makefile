@@ -1,0 +1,88 @@
+# ======================================================================
+# Makefile  aldref-selfcal build and run targets
+# ======================================================================
+
+ROOT        := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+BUILD       := $(ROOT)/build
+COSIM       := $(BUILD)/cosim
+
+PYTHON      ?= python3
+VERILATOR   ?= verilator
+NGSPICE     ?= ngspice
+NGSPICE_SRC ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scripts/src)
+
+FSM_TOP     := aldref_cal_cosim
+FSM_SOURCES := $(ROOT)/rtl/aldref_cal_cosim.sv $(ROOT)/rtl/aldref_cal.sv
+FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
+
+# Compiler flags from the caller's environment are dropped so that no host
+# tuning such as -march=native reaches the model.
+unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
+
+.PHONY: all build trim-map typ corners mismatch test clean
+
+all: build
+
+# ----------------------------------------------------------------------
+# FSM for d_cosim
+# ----------------------------------------------------------------------
+# These are the steps of ngspice's vlnggen script, run here because vlnggen
+# names its library after a .v source and cannot name one built from .sv.
+build: $(COSIM)/$(FSM_TOP).so
+
+$(COSIM)/$(FSM_TOP).so: $(FSM_SOURCES) $(ROOT)/rtl/aldref_trim_map.svh
+	test -f $(NGSPICE_SRC)/verilator_shim.cpp
+	rm -rf $(FSM_OBJ)
+	mkdir -p $(FSM_OBJ)
+
+	$(VERILATOR) --cc --exe --Mdir $(FSM_OBJ) --prefix Vlng \
+	    --top-module $(FSM_TOP) -I$(ROOT)/rtl \
+	    -CFLAGS "-fpic -I$(NGSPICE_SRC)" \
+	    $(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/verilator_shim.cpp \
+	    $(FSM_SOURCES)
+
+	sed -n 's/^ *VL_IN\([0-9]*\)(&\([^)]*\));.*/VL_DATA(\1,\2)/p'    $(FSM_OBJ)/Vlng.h > $(FSM_OBJ)/inputs.h
+	sed -n 's/^ *VL_OUT\([0-9]*\)(&\([^)]*\));.*/VL_DATA(\1,\2)/p'   $(FSM_OBJ)/Vlng.h > $(FSM_OBJ)/outputs.h
+	sed -n 's/^ *VL_INOUT\([0-9]*\)(&\([^)]*\));.*/VL_DATA(\1,\2)/p' $(FSM_OBJ)/Vlng.h > $(FSM_OBJ)/inouts.h
+	test -s $(FSM_OBJ)/inputs.h
+	test -s $(FSM_OBJ)/outputs.h
+
+	$(MAKE) -C $(FSM_OBJ) -f Vlng.mk
+	$(CXX) -shared -o $@ \
+	    $(FSM_OBJ)/verilator_shim.o $(FSM_OBJ)/verilated.o \
+	    $(FSM_OBJ)/verilated_threads.o $(FSM_OBJ)/Vlng__ALL.a -pthread
+
+# ----------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------
+SIGNOFF     ?= signoff
+CONFIG      := signoff/aldref.toml
+
+typ: build
+	$(SIGNOFF) sim $(CONFIG) powerup --corner tt --samples 0
+
+corners: build
+	$(SIGNOFF) sim $(CONFIG) powerup --corner tt,ss_cold,ff_hot --samples 0
+
+mismatch: build
+	$(SIGNOFF) sim $(CONFIG) powerup --samples 30; status=$$?; \
+	$(PYTHON) scripts/samples.py build/signoff/aldref.sim.powerup/spec/powerup; exit $$status
+
+# ----------------------------------------------------------------------
+# Tests, as CI runs them
+# ----------------------------------------------------------------------
+test: build
+	$(PYTHON) -m unittest discover -s tests -v
+	@echo "---------------------------------------- signoff/pending"
+	@cat signoff/pending
+	$(SIGNOFF) run $(CONFIG)
+
+# ----------------------------------------------------------------------
+# Trim code map
+# ----------------------------------------------------------------------
+# make trim-map KAPPA=-0.0021 rewrites rtl/aldref_trim_map.svh.
+trim-map:
+	$(PYTHON) $(ROOT)/scripts/gen_trim_map.py $(if $(KAPPA),--kappa=$(KAPPA))
+
+clean:
+	rm -rf $(COSIM)

@@ -1,0 +1,55 @@
+* aldref-selfcal loop stability bench
+
+* ============================================================================
+* loop.sp    Bandgap loop gain by two-run injection at S_OUT
+* ============================================================================
+* The blocks are wired as in aldref_top, with VG cut between the switch
+* side (S_OUT and C_HOLD) and the core side for the injection.
+
+.include held_code.spice
+
+.param vdd  = 1.2
+.param code = 32
+
+vsup   vsrc  0    dc {vdd}
+rsup   vsrc  vdd  1
+
+* ---------------------------------------------------------------- reference
+xcore  vdd 0 vgc a b qc vref ibias  aldref_core
+xsu    vdd 0 vgc x qc hold  aldref_startup
+xamp   vdd 0 inp a ibias n1 nd x vout
++      t0 t1 t2 t3 t4 t5 search  aldref_amp
+xsw    vdd 0 vgs vout n1 x nd a b inp hold short rst1  aldref_calsw
+xcomp  vdd 0 n1 nd strobe comp  aldref_comp
+xcode  t0 t1 t2 t3 t4 t5 search hold short rst1 strobe ready_fsm  held_code  code={code}
+
+* ---------------------------------------------------------------- injection
+vinj   vgc  vgs  dc 0  ac 1
+iinj   0    vgs  dc 0  ac 0
+
+* ---------------------------------------------------------------- operating point
+* Shunts and guesses as in op_guess.spice, with this bench's node names.
+.option rshunt=1e12
+.nodeset v(vgc)={vdd-0.67} v(vgs)={vdd-0.67} v(a)=0.54 v(b)=0.54 v(qc)=0.49
++ v(vref)=0.6 v(inp)=0.54 v(vout)={vdd-0.67}
++ v(x)={vdd-0.4} v(n1)={vdd-0.4} v(nd)={vdd-0.4} v(xsu.sn)={vdd}
+
+* ---------------------------------------------------------------- loads
+xcload  vref  0     cap_cmim      w=36.5u  l=36.5u
+xmload  0     vref  0  0  sg13_lv_nmos  w=10u  l=2u
+ccomp   comp  0     10f
+
+.control
+set wr_singlescale
+op
+print v(vref) v(vgc)
+ac dec 12 0.5 50meg
+let vx = v(vgs)
+alter @iinj[acmag] = 1
+alter @vinj[acmag] = 0
+ac dec 12 0.5 50meg
+let ix = -i(vinj)
+wrdata tian.txt ac1.vx ix
+.endc
+
+.end

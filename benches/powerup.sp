@@ -1,0 +1,87 @@
+* aldref-selfcal powerup bench
+
+* ============================================================================
+* powerup.sp    Ramp, calibration and READY with the FSM in d_cosim
+* ============================================================================
+
+.include ../circuits/aldref_top.spice
+.include ../circuits/aldref_cal.spice
+
+.param vdd    = 1.2
+.param tramp  = 10u
+.param trst   = 10u
+.param tclk   = 1u
+
+* ---------------------------------------------------------------- supply
+vsup   vsrc  0    pwl(0 0 {tramp} {vdd})
+rsup   vsrc  vdd  1
+
+* ---------------------------------------------------------------- clock and reset
+* Rising clock edges at k + 0.5 us, so RST_N rises half a cycle from any
+* edge that the FSM acts on.
+vclk   clks   0  pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+rclk   clks   clk    1k
+cclk   clk    0      10f
+vrst   rsts   0  pwl(0 0 {trst} 0 {trst+2n} {vdd})
+rrst   rsts   rst_n  1k
+crst   rst_n  0      10f
+
+* ---------------------------------------------------------------- reference and FSM
+xtop   vdd 0 vref ready comp t0 t1 t2 t3 t4 t5
++      search hold short rst1 strobe ready_fsm  aldref_top
+xfsm   vdd 0 clk rst_n comp t0 t1 t2 t3 t4 t5
++      search hold short rst1 strobe ready_fsm  aldref_cal
+
+* ---------------------------------------------------------------- loads
+xcload  vref  0     cap_cmim      w=36.5u  l=36.5u
+xmload  0     vref  0  0  sg13_lv_nmos  w=10u  l=2u
+cready  ready 0     20f
+
+.control
+save v(vref) v(ready) v(xtop.a) v(xtop.b) v(xtop.vg) i(vsup)
++    v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vdd)
+tran 5n 50u
+
+* ---------------------------------------------------------------- READY
+let half = v(vdd)[length(v(vdd))-1] / 2
+meas tran ready_t when v(ready)=half rise=1
+let ready_us = ready_t * 1e6
+
+* ---------------------------------------------------------------- VREF
+meas tran vref_final avg v(vref) from=48u to=50u
+meas tran vref_high max v(vref) from=$&ready_t to=50u
+meas tran vref_low min v(vref) from=$&ready_t to=50u
+let vref_mv = vref_final * 1e3
+let ready_error_mv = 1e3 * max(vref_high - vref_final, vref_final - vref_low)
+
+* ---------------------------------------------------------------- offset before and after
+let diff = v(xtop.a) - v(xtop.b)
+meas tran diff_before avg diff from=13.5u to=14.4u
+meas tran diff_after avg diff from=45u to=50u
+let offset_before_mv = 1e3 * abs(diff_before)
+let offset_after_mv = 1e3 * abs(diff_after)
+
+* ---------------------------------------------------------------- hold and close
+meas tran vg_sampled find v(xtop.vg) at=15u
+meas tran vg_held find v(xtop.vg) at=28.45u
+meas tran vg_high max v(xtop.vg) from=28.5u to=29.5u
+meas tran vg_low min v(xtop.vg) from=28.5u to=29.5u
+let vg_droop_mv = 1e3 * (vg_held - vg_sampled)
+let vg_step_mv = 1e3 * max(vg_high - vg_held, vg_held - vg_low)
+
+* ---------------------------------------------------------------- code
+let last = length(v(vdd)) - 1
+let trim_code = (v(t0)[last] gt half) + 2 * (v(t1)[last] gt half) + 4 * (v(t2)[last] gt half)
++             + 8 * (v(t3)[last] gt half) + 16 * (v(t4)[last] gt half) + 32 * (v(t5)[last] gt half)
+
+* ---------------------------------------------------------------- supply current
+* Whole cycles from the first rising edge a cycle after READY.
+let cycle_start = 0.5u + 1u * ceil(ready_t / 1u)
+meas tran idd_avg avg i(vsup) from=$&cycle_start to=49.5u
+let idd_ua = -1e6 * idd_avg
+
+print ready_us vref_mv ready_error_mv offset_before_mv offset_after_mv
+print trim_code vg_droop_mv vg_step_mv idd_ua
+.endc
+
+.end

@@ -1,0 +1,84 @@
+* ============================================================================
+* aldref_amp.spice    Two-stage Miller error amplifier with trim
+* ============================================================================
+
+.subckt aldref_amp VDD VSS INP INN IBIAS N1 ND X VOUT
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH
+
+* The INN device drives the mirror diode ND and the INP device drives N1.
+* With the inverting second stage this makes INP the non-inverting input of
+* the whole amplifier, which the loop needs with B on INP. N1 still rises
+* above ND when the trial code is too low.
+
+* ---------------------------------------------------------------- bias
+* Every NMOS source is a self-cascode of one 1/4 um bottom and one 8/1 um
+* top per 0.2 uA. Plain lv NMOS at this density gain 20 to 40 % between
+* 0.25 V and 0.9 V of drain, which would set the DAC unit by the drain
+* voltages and leave stage 2 with a gain near 30.
+xmb    NBM    IBIAS  VSS  VSS  sg13_lv_nmos  w=1u  l=4u  m=20   ; 4 uA from the core
+xmbc   IBIAS  IBIAS  NBM  VSS  sg13_lv_nmos  w=8u  l=1u  m=20
+xmt    NTM    IBIAS  VSS  VSS  sg13_lv_nmos  w=1u  l=4u  m=11   ; 2.2 uA tail, 0.6 uA of it from the DAC
+xmtc   TAIL   IBIAS  NTM  VSS  sg13_lv_nmos  w=8u  l=1u  m=11
+xm7    N7M    NB7    VSS  VSS  sg13_lv_nmos  w=1u  l=4u  m=40   ; 8 uA stage-2 sink
+xm7c   VOUT   NB7    N7M  VSS  sg13_lv_nmos  w=8u  l=1u  m=40
+xmf    NFM    IBIAS  VSS  VSS  sg13_lv_nmos  w=1u  l=4u  m=3    ; 0.6 uA DAC reference
+xmfc   IDAC   IBIAS  NFM  VSS  sg13_lv_nmos  w=8u  l=1u  m=3
+
+* Stage-2 sink gate through a 1 Mohm, 5 pF low-pass (about 18 kHz with the
+* gates). IBIAS follows VG, so an unfiltered sink feeds VG back to VOUT with
+* the wrong sign at about 0.3 of the loop gain and costs 17 deg of phase
+* margin. The sink lags the core current by about 9 us at power-up.
+xrf0   IBIAS  NF1    VSS  rppd  w=0.5u  l=192u
+xrf1   NF1    NF2    VSS  rppd  w=0.5u  l=192u
+xrf2   NF2    NF3    VSS  rppd  w=0.5u  l=192u
+xrf3   NF3    NF4    VSS  rppd  w=0.5u  l=192u
+xrf4   NF4    NF5    VSS  rppd  w=0.5u  l=192u
+xrf5   NF5    NF6    VSS  rppd  w=0.5u  l=192u
+xrf6   NF6    NF7    VSS  rppd  w=0.5u  l=192u
+xrf7   NF7    NF8    VSS  rppd  w=0.5u  l=192u
+xrf8   NF8    NF9    VSS  rppd  w=0.5u  l=192u
+xrf9   NF9    NB7    VSS  rppd  w=0.5u  l=192u
+xcf    NB7    VSS    cap_cmim       w=57.7u  l=57.7u  ; 5 pF
+
+* ---------------------------------------------------------------- input pair
+* Self-cascode pair, the wide top device on the same gate. A plain pair
+* leaves stage 1 near 30 because of drain-induced barrier lowering.
+xm1    P1     INP    S1   VSS  sg13_lv_nmos  w=20u  l=2u  ng=2  ; 40 um2 for 0.6 mV sigma
+xm1c   N1     INP    P1   VSS  sg13_lv_nmos  w=40u  l=2u  ng=4  ; stage-1 gain near 70
+xm2    P2     INN    S2   VSS  sg13_lv_nmos  w=20u  l=2u  ng=2
+xm2c   ND     INN    P2   VSS  sg13_lv_nmos  w=40u  l=2u  ng=4
+
+* R_S, 20 kohm each, sets the trim step with the DAC unit
+xrs1   S1     TAIL   VSS  rppd  w=1u  l=76.5u
+xrs2   S2     TAIL   VSS  rppd  w=1u  l=76.5u
+
+* ---------------------------------------------------------------- mirror load
+* W/L = 4 so that ten of them give stage 2 its gm at 8 uA
+xm3    ND     ND     VDD  VDD  sg13_lv_pmos  w=4u  l=1u
+xm4    N1     ND     VDD  VDD  sg13_lv_pmos  w=4u  l=1u
+
+* ---------------------------------------------------------------- trim DAC
+xdac   VDD VSS IDAC S1 S2 TAIL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH
++      aldref_trimdac
+
+* ---------------------------------------------------------------- second stage
+* ten load units at ten times the load current, so X sits at ND at balance,
+* gm near 150 uS at tt; L = 1 um keeps the gate under 0.5 pF
+xm6    VOUT   X      VDD  VDD  sg13_lv_pmos  w=4u  l=1u  m=10
+
+* Miller network, X to VOUT
+xrz    X      NZ     VSS  rppd      w=1u   l=38u      ; 10 kohm
+xcc    NZ     VOUT   cap_cmim       w=75u  l=75u      ; 8.4 pF
+
+* ---------------------------------------------------------------- estimated wire loads
+cwnd    ND     VSS  10f
+cwn1    N1     VSS  10f
+cwx     X      VSS  10f
+cwvout  VOUT   VSS  20f
+cws1    S1     VSS  10f
+cws2    S2     VSS  10f
+cwtail  TAIL   VSS  5f
+cwbias  IBIAS  VSS  15f
+cwidac  IDAC   VSS  10f
+
+.ends aldref_amp

@@ -1,0 +1,65 @@
+* ============================================================================
+* aldref_startup.spice    Current-injection start-up for the core
+* ============================================================================
+
+.subckt aldref_startup VDD VSS VG X QC HOLD
+
+* ---------------------------------------------------------------- R1-Q2 branch sense
+* Ten Nx=8 HBTs at the Q2 node carry 10/200 of the Q2 current, about 92 nA
+* at tt, into a PMOS mirror. The mirror keeps their junction capacitance
+* off the decision node SN.
+xqs0  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
+xqs1  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
+xqs2  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
+xqs3  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
+xqs4  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
+xqs5  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
+xqs6  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
+xqs7  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
+xqs8  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
+xqs9  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
+
+* 1:3 into SN, about 280 nA at tt
+xmpd  PD  PD  VDD  VDD  sg13_lv_pmos  w=1u  l=4u
+xmps  SN  PD  VDD  VDD  sg13_lv_pmos  w=1u  l=4u  m=3
+
+* PD follows a supply ramp through this plate rather than through the
+* diode, whose charging current would otherwise reach SN as a false sense.
+xcpd  PD  VDD  cap_cmim  w=14u  l=14u
+
+* ---------------------------------------------------------------- threshold
+* keeper, about 135 nA at every corner
+* It holds SN low until the mirrored HBT current passes it, which is about
+* 70 % of the nominal Q2 current at ss_cold and 50 % at tt. A false state
+* with the HBTs off never passes it.
+xmk0  SN  VDD  K1   VSS  sg13_lv_nmos  w=0.15u  l=50u
+xmk1  K1  VDD  K2   VSS  sg13_lv_nmos  w=0.15u  l=50u
+xmk2  K2  VDD  VSS  VSS  sg13_lv_nmos  w=0.15u  l=50u
+
+* power-up level of SN
+* The plate to VSS holds SN below the gate threshold while a fast ramp
+* rises, so the start-up comes up injecting.
+xcsn  SN  VSS  cap_cmim  w=6u  l=6u
+
+* ---------------------------------------------------------------- gate
+* inject = not SN and not HOLD
+xmn1p  NR    SN    VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u
+xmn2p  INJ   HOLD  NR   VDD  sg13_lv_pmos  w=0.6u  l=0.13u
+xmn1n  INJ   SN    VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
+xmn2n  INJ   HOLD  VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
+xmi2p  INJB  INJ   VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u
+xmi2n  INJB  INJ   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
+
+* ---------------------------------------------------------------- outputs
+* VG pull-down, 10 uA or more at ss_cold
+* L = 2 um keeps its leakage into the held VG far below 0.3 nA at ff_hot.
+xminj   VG  INJ   VSS  VSS  sg13_lv_nmos  w=2u  l=2u
+
+* stage-2 hold-off while injecting
+xmxoff  X   INJB  VDD  VDD  sg13_lv_pmos  w=1u  l=0.5u
+
+* estimated wire loads
+cwsn   SN   VSS  10f
+cwinj  INJ  VSS  10f
+
+.ends aldref_startup

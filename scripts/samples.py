@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+# ============================================================================
+# samples.py    Offset before and after calibration, a sample a line
+# ============================================================================
+
+import re
+import sys
+from pathlib import Path
+
+FIGURES = ("offset_before_mv", "offset_after_mv", "trim_code", "vref_mv")
+
+
+def figures(log):
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", log.read_text(errors="replace")):
+        if name in FIGURES:
+            found[name] = value
+    return found
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: samples.py RUN_FOLDER", file=sys.stderr)
+        return 2
+    logs = sorted(Path(argv[1]).glob("*sample*/run.log"), key=lambda path: int(re.findall(r"\d+", path.parent.name)[-1]))
+    if not logs:
+        print(f"samples: no sample runs under {argv[1]}", file=sys.stderr)
+        return 1
+    print(f"{'run':28s} " + " ".join(f"{name:>17s}" for name in FIGURES))
+    missing = 0
+    for log in logs:
+        found = figures(log)
+        missing += len(found) < len(FIGURES)
+        print(f"{log.parent.name:28s} " + " ".join(f"{found.get(name, 'none'):>17s}" for name in FIGURES))
+    if missing:
+        print(f"samples: {missing} runs printed no value for some figure", file=sys.stderr)
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
