@@ -80,7 +80,7 @@ test: build
 # ----------------------------------------------------------------------
 # Trim code map
 # ----------------------------------------------------------------------
-# make trim-map KAPPA=-0.0021 rewrites rtl/aldref_trim_map.svh.
+# make trim-map KAPPA=0.0020 rewrites rtl/aldref_trim_map.svh.
 trim-map:
 	$(PYTHON) $(ROOT)/scripts/gen_trim_map.py $(if $(KAPPA),--kappa=$(KAPPA))
 

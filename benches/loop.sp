@@ -17,7 +17,7 @@ rsup   vsrc  vdd  1
 * ---------------------------------------------------------------- reference
 xcore  vdd 0 vgc a b qc vref ibias  aldref_core
 xsu    vdd 0 vgc x qc hold  aldref_startup
-xamp   vdd 0 inp a ibias n1 nd x vout
+xamp   vdd 0 vgc inp a ibias n1 nd x vout
 +      t0 t1 t2 t3 t4 t5 search  aldref_amp
 xsw    vdd 0 vgs vout n1 x nd a b inp hold short rst1  aldref_calsw
 xcomp  vdd 0 n1 nd strobe comp  aldref_comp
@@ -27,13 +27,6 @@ xcode  t0 t1 t2 t3 t4 t5 search hold short rst1 strobe ready_fsm  held_code  cod
 vinj   vgc  vgs  dc 0  ac 1
 iinj   0    vgs  dc 0  ac 0
 
-* ---------------------------------------------------------------- operating point
-* Shunts and guesses as in op_guess.spice, with this bench's node names.
-.option rshunt=1e12
-.nodeset v(vgc)={vdd-0.67} v(vgs)={vdd-0.67} v(a)=0.54 v(b)=0.54 v(qc)=0.49
-+ v(vref)=0.6 v(inp)=0.54 v(vout)={vdd-0.67}
-+ v(x)={vdd-0.4} v(n1)={vdd-0.4} v(nd)={vdd-0.4} v(xsu.sn)={vdd}
-
 * ---------------------------------------------------------------- loads
 xcload  vref  0     cap_cmim      w=36.5u  l=36.5u
 xmload  0     vref  0  0  sg13_lv_nmos  w=10u  l=2u
@@ -41,8 +34,11 @@ ccomp   comp  0     10f
 
 .control
 set wr_singlescale
-op
-print v(vref) v(vgc)
+
+* Transient operating point with the supply ramped, as at power-up. Newton
+* from any guess can stall between the zero state and the operating one.
+optran 0 0 0 10n 50u 10u
+
 ac dec 12 0.5 50meg
 let vx = v(vgs)
 alter @iinj[acmag] = 1

@@ -3,22 +3,21 @@
 * ============================================================================
 * noise.sp    VREF noise 10 Hz to 1 MHz, code held
 * ============================================================================
-* The calibration clock is stopped once READY is high, so .noise on the
+* The latch strobe is idle once READY is high, so .noise on the
 * held-code circuit is the whole estimate. It uses the default sparse
 * solver, because KLU breaks .noise.
 
-.include ../circuits/aldref_top.spice
+.include static_top.spice
 .include held_code.spice
-.include op_guess.spice
 
 .param vdd  = 1.2
 .param code = 32
 
-vsup   vsrc  0    dc {vdd}
+vsup   vsrc  0    dc {vdd}  ac 1
 rsup   vsrc  vdd  1
 
 xtop   vdd 0 vref ready comp t0 t1 t2 t3 t4 t5
-+      search hold short rst1 strobe ready_fsm  aldref_top
++      search hold short rst1 strobe ready_fsm  aldref_static
 xcode  t0 t1 t2 t3 t4 t5 search hold short rst1 strobe ready_fsm  held_code  code={code}
 
 xcload  vref  0     cap_cmim      w=36.5u  l=36.5u
@@ -26,8 +25,10 @@ xmload  0     vref  0  0  sg13_lv_nmos  w=10u  l=2u
 cready  ready 0     20f
 
 .control
-op
-print v(vref)
+* Transient operating point with the supply ramped, as at power-up. Newton
+* from any guess can stall between the zero state and the operating one.
+optran 0 0 0 10n 50u 10u
+
 noise v(vref) vsup dec 20 10 1meg
 setplot noise2
 let noise_uv = onoise_total * 1e6

@@ -22,10 +22,10 @@ xcload  vref  0     cap_cmim      w=36.5u  l=36.5u
 xmload  0     vref  0  0  sg13_lv_nmos  w=10u  l=2u
 cready  ready 0     20f
 
-.tran 5n {tramp + 30u}
+.tran {tramp / 2000} {tramp + 30u}
 
 .control
-save v(vref) v(xtop.vg) @n.xtop.xsu.xminj.nsg13_lv_nmos[ids]
+save v(vref) v(xtop.vg) @n.xtop.xsu.xminj.nsg13_hv_nmos[ids]
 run
 
 * ---------------------------------------------------------------- settling
@@ -37,7 +37,7 @@ let outside = abs(v(vref) - vref_final) gt 0.01 * vref_final
 let start_us = 1e6 * vecmax(time * outside)
 
 * ---------------------------------------------------------------- injection left on
-let inject = abs(@n.xtop.xsu.xminj.nsg13_lv_nmos[ids])
+let inject = abs(@n.xtop.xsu.xminj.nsg13_hv_nmos[ids])
 meas tran inject_avg avg inject from=$&tfrom to=$&tend
 let inject_na = 1e9 * inject_avg
 let vref_mv = 1e3 * vref_final

@@ -4,50 +4,73 @@
 * tempco.sp    Trim found at the corner temperature, then -40 to 85 C
 * ============================================================================
 
-.include ../circuits/aldref_top.spice
-.include held_code.spice
-.include op_guess.spice
+.include static_top.spice
 
-.param vdd    = 1.2
-.param code   = 32
-.param search = 0
+.param vdd = 1.2
 
 vsup   vsrc  0    dc {vdd}
 rsup   vsrc  vdd  1
 
 xtop   vdd 0 vref ready comp t0 t1 t2 t3 t4 t5
-+      search hold short rst1 strobe ready_fsm  aldref_top
-xcode  t0 t1 t2 t3 t4 t5 search hold short rst1 strobe ready_fsm  held_code
-+      code={code} search={search}
++      search hold short rst1 strobe ready_fsm  aldref_static
 
+* ---------------------------------------------------------------- code
+vcode  code  0  dc 0
+bt0    s0  0  v = {vdd} * (floor(v(code) + 0.5)        - 2 * floor((v(code) + 0.5) / 2))
+bt1    s1  0  v = {vdd} * (floor((v(code) + 0.5) / 2)  - 2 * floor((v(code) + 0.5) / 4))
+bt2    s2  0  v = {vdd} * (floor((v(code) + 0.5) / 4)  - 2 * floor((v(code) + 0.5) / 8))
+bt3    s3  0  v = {vdd} * (floor((v(code) + 0.5) / 8)  - 2 * floor((v(code) + 0.5) / 16))
+bt4    s4  0  v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bt5    s5  0  v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+rt0    s0  t0  1k
+rt1    s1  t1  1k
+rt2    s2  t2  1k
+rt3    s3  t3  1k
+rt4    s4  t4  1k
+rt5    s5  t5  1k
+
+* loop closed, rounding unit on for the search
+vse    sse  0  dc {vdd}
+rse    sse  search  1k
+vho    hold   0  dc 0
+vsh    short  0  dc 0
+vr1    rst1   0  dc 0
+vst    strobe 0  dc 0
+vre    ready_fsm  0  dc {vdd}
+
+* ---------------------------------------------------------------- loads
 xcload  vref  0     cap_cmim      w=36.5u  l=36.5u
 xmload  0     vref  0  0  sg13_lv_nmos  w=10u  l=2u
 cready  ready 0     20f
 
 .control
+* Every operating point is a transient one with the supply ramped, as at
+* power-up. Newton from a guess can stall between the zero state and the
+* operating one, and a DC sweep over the codes falls back to it at each step.
+optran 0 0 0 10n 50u 10u
+
 * ---------------------------------------------------------------- search
-* Closed-loop successive approximation with the rounding unit on. B is
-* above A while the code is still too low, so the bit is kept.
+* Closed-loop successive approximation with the rounding unit on. B is above
+* A while the code is still too low, so the bit is kept.
 let found = 0
-alterparam search = 1
 foreach weight 32 16 8 4 2 1
   let trial = found + $weight
-  alterparam code = $&trial
-  reset
+  alter vcode dc = $&trial
   op
   if v(xtop.b) > v(xtop.a)
     let found = trial
   end
 end
-
-* ---------------------------------------------------------------- sweep
-alterparam search = 0
-alterparam code = $&found
-reset
-op
 let trim_code = found
+
+* ---------------------------------------------------------------- held code
+alter vse dc = 0
+alter vcode dc = $&found
+op
 let offset_mv = 1e3 * abs(v(xtop.a) - v(xtop.b))
 print trim_code offset_mv
+
+* ---------------------------------------------------------------- sweep
 dc temp -40 85 2.5
 meas dc vref_max max v(vref)
 meas dc vref_min min v(vref)

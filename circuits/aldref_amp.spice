@@ -2,7 +2,7 @@
 * aldref_amp.spice    Two-stage Miller error amplifier with trim
 * ============================================================================
 
-.subckt aldref_amp VDD VSS INP INN IBIAS N1 ND X VOUT
+.subckt aldref_amp VDD VSS VG INP INN IBIAS N1 ND X VOUT
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH
 
 * The INN device drives the mirror diode ND and the INP device drives N1.
@@ -19,26 +19,27 @@ xmb    NBM    IBIAS  VSS  VSS  sg13_lv_nmos  w=1u  l=4u  m=20   ; 4 uA from the 
 xmbc   IBIAS  IBIAS  NBM  VSS  sg13_lv_nmos  w=8u  l=1u  m=20
 xmt    NTM    IBIAS  VSS  VSS  sg13_lv_nmos  w=1u  l=4u  m=11   ; 2.2 uA tail, 0.6 uA of it from the DAC
 xmtc   TAIL   IBIAS  NTM  VSS  sg13_lv_nmos  w=8u  l=1u  m=11
-xm7    N7M    NB7    VSS  VSS  sg13_lv_nmos  w=1u  l=4u  m=40   ; 8 uA stage-2 sink
-xm7c   VOUT   NB7    N7M  VSS  sg13_lv_nmos  w=8u  l=1u  m=40
 xmf    NFM    IBIAS  VSS  VSS  sg13_lv_nmos  w=1u  l=4u  m=3    ; 0.6 uA DAC reference
 xmfc   IDAC   IBIAS  NFM  VSS  sg13_lv_nmos  w=8u  l=1u  m=3
 
-* Stage-2 sink gate through a 1 Mohm, 5 pF low-pass (about 18 kHz with the
-* gates). IBIAS follows VG, so an unfiltered sink feeds VG back to VOUT with
-* the wrong sign at about 0.3 of the loop gain and costs 17 deg of phase
-* margin. The sink lags the core current by about 9 us at power-up.
-xrf0   IBIAS  NF1    VSS  rppd  w=0.5u  l=192u
-xrf1   NF1    NF2    VSS  rppd  w=0.5u  l=192u
-xrf2   NF2    NF3    VSS  rppd  w=0.5u  l=192u
-xrf3   NF3    NF4    VSS  rppd  w=0.5u  l=192u
-xrf4   NF4    NF5    VSS  rppd  w=0.5u  l=192u
-xrf5   NF5    NF6    VSS  rppd  w=0.5u  l=192u
-xrf6   NF6    NF7    VSS  rppd  w=0.5u  l=192u
-xrf7   NF7    NF8    VSS  rppd  w=0.5u  l=192u
-xrf8   NF8    NF9    VSS  rppd  w=0.5u  l=192u
-xrf9   NF9    NB7    VSS  rppd  w=0.5u  l=192u
-xcf    NB7    VSS    cap_cmim       w=57.7u  l=57.7u  ; 5 pF
+* ---------------------------------------------------------------- stage-2 sink reference
+* The sink takes its reference from VG through a degenerated PMOS, not from
+* IBIAS. A sink mirrored from the core current rises when VG falls and pulls
+* VOUT, and so VG, further down: at ss_cold that positive feedback holds a
+* second operating point with VG near 0 V and VREF near 1 V. Here the PMOS
+* runs at 1/15 of the core's current density, so about 0.25 V of the core's
+* overdrive falls across R_D; the current tracks the core's overdrive over
+* R_D, follows VG with a fifth of a plain mirror's gm, and stays under
+* about 2 uA with VG at 0 V. VG only sees a 12 um2 gate while it is held.
+xmsr   NSR    VG     NSRS VDD  sg13_lv_pmos  w=6u  l=2u            ; 0.8 uA, W/L 3
+xrd0   VDD    NRD1   VSS  rppd  w=0.5u  l=150u                      ; R_D, 4 x 78 kohm
+xrd1   NRD1   NRD2   VSS  rppd  w=0.5u  l=150u
+xrd2   NRD2   NRD3   VSS  rppd  w=0.5u  l=150u
+xrd3   NRD3   NSRS   VSS  rppd  w=0.5u  l=150u
+xmsd   NSDM   NSR    VSS  VSS  sg13_lv_nmos  w=1u  l=4u  m=4       ; diode, same units as the sink
+xmsdc  NSR    NSR    NSDM VSS  sg13_lv_nmos  w=8u  l=1u  m=4
+xm7    N7M    NSR    VSS  VSS  sg13_lv_nmos  w=1u  l=4u  m=40      ; 8 uA stage-2 sink, 10 x the diode
+xm7c   VOUT   NSR    N7M  VSS  sg13_lv_nmos  w=8u  l=1u  m=40
 
 * ---------------------------------------------------------------- input pair
 * Self-cascode pair, the wide top device on the same gate. A plain pair

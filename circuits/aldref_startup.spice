@@ -51,9 +51,10 @@ xmi2p  INJB  INJ   VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u
 xmi2n  INJB  INJ   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 
 * ---------------------------------------------------------------- outputs
-* VG pull-down, 10 uA or more at ss_cold
-* L = 2 um keeps its leakage into the held VG far below 0.3 nA at ff_hot.
-xminj   VG  INJ   VSS  VSS  sg13_lv_nmos  w=2u  l=2u
+* VG pull-down, about 16 uA at ss_cold
+* Thick oxide, because an off lv NMOS leaks 13 nA into the held VG at ff_hot
+* at any length up to 10 um. This one leaks under 20 pA there.
+xminj   VG  INJ   VSS  VSS  sg13_hv_nmos  w=0.6u  l=0.45u
 
 * stage-2 hold-off while injecting
 xmxoff  X   INJB  VDD  VDD  sg13_lv_pmos  w=1u  l=0.5u

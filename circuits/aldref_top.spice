@@ -10,7 +10,7 @@
 
 xcore  VDD VSS VG A B QC VREF IBIAS  aldref_core
 xsu    VDD VSS VG X QC HOLD  aldref_startup
-xamp   VDD VSS INP A IBIAS N1 ND X VOUT
+xamp   VDD VSS VG INP A IBIAS N1 ND X VOUT
 +      TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH  aldref_amp
 xsw    VDD VSS VG VOUT N1 X ND A B INP HOLD SHORT RST1  aldref_calsw
 

@@ -9,7 +9,7 @@ from fractions import Fraction
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DEFAULT_KAPPA = "-0.0021"
+DEFAULT_KAPPA = "0.0020"
 STEPS = 63
 
 

@@ -1,0 +1,118 @@
+.. ======================================================================
+.. design_review.rst  Review findings and the runs that cover them
+.. ======================================================================
+
+aldref-selfcal design review
+============================
+
+1. Findings on the architecture
+-------------------------------
+
+The plan was reviewed before the first netlist, and a second reading of the
+plan and the specification added three cases (C1 to C3). The table below
+gives each finding with its failing case, severity, fix and the test or run
+that covers it. Benches are run as ``signoff sim signoff/aldref.toml BENCH
+--corner CORNER``; the whole set runs in CI through ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the loop open the Miller amplifier integrates, so each SAR
+       decision follows the earlier trials and the search ends far from
+       balance.
+     - serious
+     - S_12 opens at SAMPLE so stage 2 and Cc hold X and VOUT. The
+       uncompensated first stage is the pre-amplifier, reset to ND before
+       every trial, two cycles a bit.
+     - offset_after_cal over 30 samples (powerup); the trim sweep in
+       runs/trim_sweep, which steps across balance upwards and downwards
+   * - R2
+     - A latch fed through a unity-gain window keeps its own 2 mV offset.
+     - serious
+     - The first stage gains at least 30 in the decision window, so the
+       latch's 8.8 mV sigma refers to about 0.13 mV at the input.
+     - offset_after_cal over 30 samples; runs/trim_sweep
+   * - R3
+     - Start-up stalls when C_HOLD and Cc hold VG and X during the ramp, or
+       releases before the R1–Q2 branch conducts at ss_cold.
+     - serious
+     - At least 10 uA of injection into VG, stage 2 held off while
+       injecting, sense on the R1–Q2 branch, release near 50 to 70 % of the
+       nominal current.
+     - startup at every corner; runs/startup_ss_cold with TRIM at 0 and 63
+       and with a 1 ms ramp
+   * - R4
+     - Closing S_OUT on a railed VOUT shuts the reference down.
+     - serious
+     - VOUT and X stay at their sampled values through the search, so the
+       loop closes on nodes near their old voltages.
+     - powerup prints vg_step_mv at every corner (ss_cold in particular)
+   * - R5
+     - The VREF spread budget came out at 2.54 mV sigma against the
+       2.6666 mV row.
+     - serious
+     - 200 + 200 HBT instances and 900 um2 mirror devices.
+     - vref_sigma over 30 samples (powerup); runs/hbt_draw for the
+       per-instance HBT spread
+   * - R6
+     - A truncating SAR leaves a one-sided residual of up to 0.38 mV.
+     - serious
+     - A half-unit source joins S1 during the search only.
+     - offset_after_cal over 30 samples; runs/trim_sweep
+   * - R7
+     - The phase-margin budget did not follow from its poles and came out at
+       52 to 55 deg at ss_cold.
+     - serious
+     - Crossover near 130 kHz, second stage 8 uA, S_OUT of at most
+       1.05 kohm, WAIT of six cycles. The stage-2 sink no longer follows the
+       core current (design notes, section 3).
+     - loop at every corner
+   * - R8
+     - Leakage into the held VG droops it during the search and scales the
+       DAC unit.
+     - serious
+     - The start-up is gated off while the loop is open, and its pull-down
+       is a thick-oxide NMOS. Gate tunnelling of the core mirror still
+       droops VG by a few millivolts; it is measured, not removed.
+     - powerup prints vg_droop_mv at every corner (ff_hot in particular)
+   * - M1
+     - The first figure drew the (+) input to the IBIAS column.
+     - minor
+     - Redrawn; B drives INP and A drives INN.
+     - aldref_top.spice; loop polarity is checked by the loop bench
+   * - M2
+     - The residual-offset term used the wrong offset gain.
+     - minor
+     - The budget uses 6.7; the netlist measures 6.3.
+     - none needed
+   * - C1
+     - The trim is found at the core current that the uncorrected offset
+       sets in SETTLE, so a 10 mV offset leaves about 1.4 mV once the loop
+       closes at the nominal current.
+     - serious
+     - The FSM maps the found code to the one that gives the same
+       correction at the nominal current (rtl/aldref_trim_map.svh,
+       kappa = 0.0020).
+     - tests/test_trim_map.py; powerup with a forced offset of +10 mV and
+       -10 mV in runs/forced_offset
+   * - C2
+     - offset_after_cal and phase_margin can pass on the schematic
+       amplifier while the drawn one misses them.
+     - serious
+     - The drawn aldref_amp with its trim DAC gets an analog configuration,
+       and powerup and loop will take its extracted netlist.
+     - signoff/pending (aldref_amp_drawn), not built yet
+   * - C3
+     - No signal fires the latch; firing on CLK either reads the reset state
+       or keeps kicking the closed loop after READY.
+     - serious
+     - The FSM drives STROBE, high from the falling CLK edge of each bit's
+       second cycle and only in SAR.
+     - powerup (decisions read on the next rising edge); rtl/aldref_cal.sv

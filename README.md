@@ -1,0 +1,131 @@
+<!-- ======================================================================
+     README.md  aldref-selfcal datasheet
+     ====================================================================== -->
+
+# aldref-selfcal
+
+aldref-selfcal is a sub-1 V current-mode (Banba) bandgap reference on IHP
+SG13G2 for a 1.2 V radio transceiver. It delivers about 600 mV to the
+synthesizer and ADC bias from a 1.08 to 1.32 V supply over -40 to 85 C, and
+cancels the offset of its own error amplifier at power-up. A calibration FSM
+holds the mirror gate voltage, runs a 6-bit successive-approximation search
+on a source-injection trim DAC with a StrongARM latch, closes the loop and
+raises READY.
+
+## 1. Design
+
+The core is a Banba cell with 1:8 npn13G2 diodes (Q1 is 200 instances of
+Nx=1, Q2 is 200 instances of Nx=8), rppd resistors and 30/30 um PMOS
+mirrors. A two-stage Miller amplifier forces node B to node A. Its offset
+trim injects binary-weighted current into the source nodes of the
+rppd-degenerated input pair, so the correction is a code ratio times
+VREF·R_S/R3, flat over temperature and process. A current-injection
+start-up pulls VG down until the R1-Q2 branch conducts and is gated off
+while the loop is open.
+
+The diagram below shows the signal path with the switches in their
+closed-loop state.
+
+```
+ VDD ──┬──────────┬──────────┬──────────┬──────────┐
+      M_A        M_B       M_REF      M_BIAS    C_HOLD
+ VG ───┴──────────┴──────────┴──────────┴────┬─────┘
+       │ A        │ B        │ VREF     │    │
+    Q1 ∥ R2A   R1+Q2 ∥ R2B   R3 ∥ load  │    │
+       │          │                     │    │
+       │        S_IN  (S_SHORT: A to +) │  S_OUT
+      (−)        (+)                 IBIAS   │
+    ┌──┴──────────┴──┐                  │    │
+    │ STAGE 1        │◄─────────────────┘    │
+    │ + TRIM DAC     │                       │
+    └──┬─────────┬───┘                       │
+       N1        ND                          │
+      S_12 ── X ──[ STAGE 2, Cc + Rz ]── VOUT ┘
+    COMP (N1 against ND) ──► FSM ──► TRIM[5:0], SEARCH, HOLD, SHORT, RST1, STROBE
+```
+
+The blocks are one subcircuit a file in circuits/, as listed below.
+
+| Block | File | Contents |
+|---|---|---|
+| Core | aldref_core.spice | M_A, M_B, M_REF, M_BIAS, Q1, Q2, R1, R2A, R2B, R3 |
+| Start-up | aldref_startup.spice | R1-Q2 branch sense, VG pull-down, stage-2 hold-off |
+| Error amplifier | aldref_amp.spice | degenerated NMOS pair, PMOS mirror, stage 2, Cc, Rz |
+| Trim DAC | aldref_trimdac.spice | 6-bit PMOS unit sources, steering, half-unit search source |
+| Latch | aldref_comp.spice | StrongARM with an SR latch |
+| Switches | aldref_calsw.spice | C_HOLD (5 pF cap_cmim), S_OUT, S_12, S_RST, S_IN, S_SHORT |
+| Logic interface | aldref_digio.spice | buffers between the FSM and the switches |
+| Top level | aldref_top.spice | wiring only |
+| FSM | rtl/aldref_cal.sv | calibration sequence, trim map |
+
+## 2. Ports
+
+The reference has the ports below.
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | ramps from 0 in 10 us |
+| CLK | in | VDD logic | 1 MHz, 2 ns edges through 1 kohm |
+| RST_N | in | VDD logic | low until the ramp ends, then high |
+| VREF | out | about 600 mV | load 2 pF cap_cmim and one sg13_lv_nmos gate of 10/2 um |
+| READY | out | VDD logic | high once VREF is within 1 mV of its final value |
+
+## 3. Calibration sequence
+
+The FSM advances on the rising edge of CLK. The table gives the cycles
+after RST_N rises at 10 us.
+
+| State | Cycles | Loop | Action |
+|---|---|---|---|
+| SETTLE | 5 | closed, code 32 | loop settles |
+| SAMPLE | 1 | open | VG held on C_HOLD, X and VOUT held by stage 2 and Cc |
+| SHORT | 1 | open | both amplifier inputs at node A |
+| SAR | 12 | open | two cycles a bit: N1 reset to ND, released, latched against ND on STROBE |
+| CLOSE | 1 | closed | found code mapped and applied |
+| WAIT | 6 | closed | VREF settles |
+| READY | | closed | READY high |
+
+The latch fires on STROBE, which rises on the falling CLK edge of each
+bit's second cycle and only in SAR, so the closed loop sees no kickback
+after READY. The search runs at the core current that the uncorrected
+offset sets in SETTLE, so the FSM maps the found code c to the one giving the
+same correction at the nominal current, d = d_s / (1 − kappa·d_s) with
+d = 2c − 63 and kappa = 0.0020 (rtl/aldref_trim_map.svh, written by
+scripts/gen_trim_map.py).
+
+## 4. Results
+
+RESULTS_TABLE
+
+## 5. Running
+
+The project needs the sign-off command `signoff`, which judges every figure
+against the locked limits in signoff/aldref.limits.toml. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending, which `make test`
+prints. It also needs ngspice with d_cosim, Verilator, Python 3 with numpy
+and the IHP SG13G2 kit under PDK_ROOT.
+
+On a fresh machine, the main job (the whole reference from ramp to READY at
+1.2 V and 27 C) runs with
+
+    make typ
+
+and the tests, as CI runs them, with
+
+    make test
+
+`make corners` repeats the power-up at the three corners, `make mismatch`
+runs 30 fixed-seed samples and prints each sample's offset before and after
+calibration, and `make trim-map KAPPA=...` rewrites the trim map. Single
+benches run as `signoff sim signoff/aldref.toml BENCH --corner tt`.
+
+RUN_TIMES
+
+## 6. Open items
+
+Every figure not yet met and every part not built yet is listed in
+signoff/pending with its reason. The design notes (doc/design_notes.md)
+keep each design failure met with its cause and fix, and the review table
+(doc/design_review.rst) gives each review finding with the run that covers
+it.
