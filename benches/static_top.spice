@@ -1,5 +1,5 @@
 * ============================================================================
-* static_top.spice    Reference without logic buffers, for op-based benches
+* static_top.spice    Reference without logic buffers, for static benches
 * ============================================================================
 * Wired as aldref_top with aldref_digio left out, so the held logic levels
 * reach the switches and the DAC through their 1 kohm sources directly. The
@@ -16,5 +16,8 @@ xamp   VDD VSS VG INP A IBIAS N1 ND X VOUT
 +      TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH  aldref_amp
 xsw    VDD VSS VG VOUT N1 X ND A B INP HOLD SHORT RST1  aldref_calsw
 xcomp  VDD VSS N1 ND STROBE COMP  aldref_comp
+
+* READY follows READY_IN, as through its buffer
+rready READY_IN READY  1k
 
 .ends aldref_static

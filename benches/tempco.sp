@@ -8,7 +8,7 @@
 
 .param vdd = 1.2
 
-vsup   vsrc  0    dc {vdd}
+vsup   vsrc  0    pwl(0 0 10u {vdd})
 rsup   vsrc  vdd  1
 
 xtop   vdd 0 vref ready comp t0 t1 t2 t3 t4 t5
@@ -44,38 +44,50 @@ xmload  0     vref  0  0  sg13_lv_nmos  w=10u  l=2u
 cready  ready 0     20f
 
 .control
-* Every operating point is a transient one with the supply ramped, as at
-* power-up. Newton from a guess can stall between the zero state and the
-* operating one, and a DC sweep over the codes falls back to it at each step.
-optran 0 0 0 10n 50u 10u
+* Each operating point is the end of a 30 us power-up transient. Newton from
+* a guess can stall between the zero state and the operating one, and the
+* transient operating point of ngspice fails at -40 C.
 
 * ---------------------------------------------------------------- search
 * Closed-loop successive approximation with the rounding unit on. B is above
-* A while the code is still too low, so the bit is kept.
-let found = 0
+* A while the code is still too low, so the bit is kept. The code is kept in
+* variables, because every run opens a new plot that hides earlier vectors.
+set found = 0
 foreach weight 32 16 8 4 2 1
-  let trial = found + $weight
-  alter vcode dc = $&trial
-  op
-  if v(xtop.b) > v(xtop.a)
-    let found = trial
+  let trial = $found + $weight
+  set trial = "$&trial"
+  alter vcode dc = $trial
+  tran 10n 30u
+  let difference = v(xtop.b) - v(xtop.a)
+  meas tran balance avg difference from=28u to=30u
+  if balance > 0
+    set found = $trial
   end
 end
-let trim_code = found
-
-* ---------------------------------------------------------------- held code
-alter vse dc = 0
-alter vcode dc = $&found
-op
-let offset_mv = 1e3 * abs(v(xtop.a) - v(xtop.b))
-print trim_code offset_mv
 
 * ---------------------------------------------------------------- sweep
-dc temp -40 85 2.5
-meas dc vref_max max v(vref)
-meas dc vref_min min v(vref)
+* Six points, 25 C apart. A parabolic VREF(T) sampled so misses its peak by
+* at most 1/25 of its box.
+alter vse dc = 0
+alter vcode dc = $found
+set vref_max = 0
+set vref_min = 10
+foreach celsius -40 -15 10 35 60 85
+  option temp = $celsius
+  tran 10n 30u
+  meas tran vref_point avg v(vref) from=28u to=30u
+  if vref_point > $vref_max
+    set vref_max = "$&vref_point"
+  end
+  if vref_point < $vref_min
+    set vref_min = "$&vref_point"
+  end
+end
+let trim_code = $found
+let vref_max = $vref_max
+let vref_min = $vref_min
 let tc_ppm = 1e6 * (vref_max - vref_min) / (0.5 * (vref_max + vref_min)) / 125
-print tc_ppm
+print trim_code vref_max vref_min tc_ppm
 .endc
 
 .end

@@ -19,19 +19,20 @@ xqs7  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
 xqs8  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
 xqs9  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
 
-* 1:3 into SN, about 280 nA at tt
+* 1:4 into SN, about 370 nA at tt
 xmpd  PD  PD  VDD  VDD  sg13_lv_pmos  w=1u  l=4u
-xmps  SN  PD  VDD  VDD  sg13_lv_pmos  w=1u  l=4u  m=3
+xmps  SN  PD  VDD  VDD  sg13_lv_pmos  w=1u  l=4u  m=4
 
 * PD follows a supply ramp through this plate rather than through the
 * diode, whose charging current would otherwise reach SN as a false sense.
 xcpd  PD  VDD  cap_cmim  w=14u  l=14u
 
 * ---------------------------------------------------------------- threshold
-* keeper, about 135 nA at every corner
+* keeper, 130 nA at ff_hot to 250 nA at ff and -40 C
 * It holds SN low until the mirrored HBT current passes it, which is about
-* 70 % of the nominal Q2 current at ss_cold and 50 % at tt. A false state
-* with the HBTs off never passes it.
+* 55 % of the nominal Q2 current at ss_cold, 40 % at tt and 80 % at ff with
+* 1.32 V and -40 C, where a 1:3 mirror never released. A false state with
+* the HBTs off never passes it.
 xmk0  SN  VDD  K1   VSS  sg13_lv_nmos  w=0.15u  l=50u
 xmk1  K1  VDD  K2   VSS  sg13_lv_nmos  w=0.15u  l=50u
 xmk2  K2  VDD  VSS  VSS  sg13_lv_nmos  w=0.15u  l=50u

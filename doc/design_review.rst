@@ -33,6 +33,7 @@ that covers it. Benches are run as ``signoff sim signoff/aldref.toml BENCH
        every trial, two cycles a bit.
      - offset_after_cal over 30 samples (powerup); the trim sweep in
        runs/trim_sweep, which steps across balance upwards and downwards
+       and flips at code 33 both ways (tt, schematic)
    * - R2
      - A latch fed through a unity-gain window keeps its own 2 mV offset.
      - serious
@@ -100,8 +101,9 @@ that covers it. Benches are run as ``signoff sim signoff/aldref.toml BENCH
      - The FSM maps the found code to the one that gives the same
        correction at the nominal current (rtl/aldref_trim_map.svh,
        kappa = 0.0020).
-     - tests/test_trim_map.py; powerup with a forced offset of +10 mV and
-       -10 mV in runs/forced_offset
+     - tests/test_trim_map.py; powerup at tt with a forced offset of
+       +10 mV and -10 mV in runs/forced_offset, which leaves 0.11 mV and
+       0.50 mV (schematic)
    * - C2
      - offset_after_cal and phase_margin can pass on the schematic
        amplifier while the drawn one misses them.

@@ -23,5 +23,7 @@ wait
     grep -v '^$' "$OUT/trim.txt"
     echo "# 1 ms ramp, TRIM at 32"
     grep -v '^$' "$OUT/ramp.txt"
+    echo "# startup_time is defined for the 10 us ramp. With the 1 ms ramp VREF stays"
+    echo "# within 1 % of its final value from the time printed, before the ramp ends."
 } > "$HERE/result.txt"
 cat "$HERE/result.txt"

@@ -47,6 +47,14 @@ It was the subthreshold leakage of the lv NMOS pull-down (see section 1),
 which also lands on the held VG during the search. The pull-down is now a
 thick-oxide NMOS.
 
+**No release at ff, 1.32 V and -40 C.** The tempco bench at ff_hot read
+VREF = 861 mV at -40 C, and the startup bench at the ff_hot corner with
+-40 C showed the injection still on (7.9 uA) and VREF at 903 mV. The keeper
+sinks 254 nA there, against 144 nA at tt, while the PTAT sense current
+through the 1:3 mirror was about 240 nA, so SN never rose. The sense mirror
+is now 1:4, which releases there at 12.3 us and leaves the ss_cold release
+near 55 % of the nominal current.
+
 **Slow start at ss_cold (open).** With the thick-oxide pull-down, VG follows
 the supply through C_HOLD for most of the ramp at ss_cold, because the
 pull-down barely conducts with its gate below about 0.9 V. Once the supply
@@ -106,15 +114,15 @@ every corner and judged through offset_after_cal.
 **Operating point of the whole reference.** Newton iteration from any
 nodeset stalled between the zero state and the operating one, and gmin and
 source stepping took minutes or failed at ss_cold and ff_hot. Nodesets on
-the high-gain nodes made it worse. The op-based benches (loop, psrr, noise,
-tempco) now find their operating point by ngspice's transient operating
+the high-gain nodes made it worse. The small-signal benches (loop, psrr,
+noise) now find their operating point by ngspice's transient operating
 point with the supply ramped over 10 us, as at power-up. Three details
 matter. A step of 10 ns is needed, because at 20 ns and above the transient
 operating point stalled. An op that starts with a Newton iteration after a
 transient one lands in a state with every source at zero, so every op in a
 bench is a transient one. With aldref_digio in the netlist the transient
 operating point failed at ss_cold with a time step too small in the HBTs,
-so the op-based benches use benches/static_top.spice, the same wiring
+so these benches and tempco use benches/static_top.spice, the same wiring
 without the static logic buffers.
 
 **Time step at ss_cold.** The startup bench at ss_cold stopped with a time
@@ -123,5 +131,11 @@ chgtol = 1 fC in the [spice] options of signoff/aldref.toml let it pass; the
 smallest currents judged are the 8.5 nA DAC unit and the 10 nA injection
 limit.
 
-**Tempco sweep step.** A 5 C step in the temperature sweep made every point
-fall back to gmin stepping. The sweep steps by 2.5 C.
+**Temperature sweep.** A DC temperature sweep after transient operating
+points gave values far off (VREF from 0.30 V to 0.83 V over the sweep at
+ss_cold and ff_hot), and the transient operating point itself failed at
+-40 C with the tt models. The tempco bench therefore takes every operating
+point, for the search and for the sweep, as the end of a 30 us power-up
+transient, read as the mean over its last 2 us. The sweep has six points
+25 C apart, which misses the peak of a parabolic VREF(T) by at most 1/25 of
+its box.
