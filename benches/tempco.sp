@@ -48,6 +48,11 @@ cready  ready 0     20f
 * a guess can stall between the zero state and the operating one, and the
 * transient operating point of ngspice fails at -40 C.
 
+* A transient that stops early, which a time step too small in the HBTs can
+* do, is run once more at half the step. One that stops again leaves the
+* figures unprinted, so the run fails.
+set failed = 0
+
 * ---------------------------------------------------------------- search
 * Closed-loop successive approximation with the rounding unit on. B is above
 * A while the code is still too low, so the bit is kept. The code is kept in
@@ -58,6 +63,13 @@ foreach weight 32 16 8 4 2 1
   set trial = "$&trial"
   alter vcode dc = $trial
   tran 10n 30u
+  if time[length(time) - 1] < 29.9e-6
+    tran 5n 30u
+  end
+  if time[length(time) - 1] < 29.9e-6
+    let failed = $failed + 1
+    set failed = "$&failed"
+  end
   let difference = v(xtop.b) - v(xtop.a)
   meas tran balance avg difference from=28u to=30u
   if balance > 0
@@ -75,6 +87,13 @@ set vref_min = 10
 foreach celsius -40 -15 10 35 60 85
   option temp = $celsius
   tran 10n 30u
+  if time[length(time) - 1] < 29.9e-6
+    tran 5n 30u
+  end
+  if time[length(time) - 1] < 29.9e-6
+    let failed = $failed + 1
+    set failed = "$&failed"
+  end
   meas tran vref_point avg v(vref) from=28u to=30u
   if vref_point > $vref_max
     set vref_max = "$&vref_point"
@@ -87,7 +106,11 @@ let trim_code = $found
 let vref_max = $vref_max
 let vref_min = $vref_min
 let tc_ppm = 1e6 * (vref_max - vref_min) / (0.5 * (vref_max + vref_min)) / 125
-print trim_code vref_max vref_min tc_ppm
+if $failed = 0
+  print trim_code vref_max vref_min tc_ppm
+else
+  echo "Error: $failed transients stopped early"
+end
 .endc
 
 .end

@@ -53,8 +53,8 @@ xmi2n  INJB  INJ   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 
 * ---------------------------------------------------------------- outputs
 * VG pull-down, about 16 uA at ss_cold
-* Thick oxide, because an off lv NMOS leaks 13 nA into the held VG at ff_hot
-* at any length up to 10 um. This one leaks under 20 pA there.
+* Thick oxide, because an off lv NMOS leaks 4 to 13 nA into the held VG at
+* ff_hot for lengths of 10 to 2 um. This one leaks under 20 pA there.
 xminj   VG  INJ   VSS  VSS  sg13_hv_nmos  w=0.6u  l=0.45u
 
 * stage-2 hold-off while injecting

@@ -37,15 +37,16 @@ that covers it. Benches are run as ``signoff sim signoff/aldref.toml BENCH
    * - R2
      - A latch fed through a unity-gain window keeps its own 2 mV offset.
      - serious
-     - The first stage gains at least 30 in the decision window, so the
-       latch's 8.8 mV sigma refers to about 0.13 mV at the input.
+     - The first stage gains about 59 in the decision window (22.4 mV at
+       N1 for a 0.38 mV code step in runs/trim_sweep), so the latch's
+       8.8 mV sigma refers to about 0.15 mV at the input.
      - offset_after_cal over 30 samples; runs/trim_sweep
    * - R3
      - Start-up stalls when C_HOLD and Cc hold VG and X during the ramp, or
        releases before the R1–Q2 branch conducts at ss_cold.
      - serious
-     - At least 10 uA of injection into VG, stage 2 held off while
-       injecting, sense on the R1–Q2 branch, release near 50 to 70 % of the
+     - About 16 uA of injection into VG at ss_cold, stage 2 held off while
+       injecting, sense on the R1–Q2 branch, release near 40 to 80 % of the
        nominal current.
      - startup at every corner; runs/startup_ss_cold with TRIM at 0 and 63
        and with a 1 ms ramp
@@ -54,7 +55,9 @@ that covers it. Benches are run as ``signoff sim signoff/aldref.toml BENCH
      - serious
      - VOUT and X stay at their sampled values through the search, so the
        loop closes on nodes near their old voltages.
-     - powerup prints vg_step_mv at every corner (ss_cold in particular)
+     - powerup prints vg_step_mv at every corner: 5.5 mV at tt, 6.3 mV at
+       ss_cold and 20.2 mV at ff_hot, after which VREF is within 0.03 mV of
+       its final value at READY
    * - R5
      - The VREF spread budget came out at 2.54 mV sigma against the
        2.6666 mV row.
@@ -71,7 +74,7 @@ that covers it. Benches are run as ``signoff sim signoff/aldref.toml BENCH
      - The phase-margin budget did not follow from its poles and came out at
        52 to 55 deg at ss_cold.
      - serious
-     - Crossover near 130 kHz, second stage 8 uA, S_OUT of at most
+     - Crossover 144 to 182 kHz, second stage 8 uA, S_OUT of at most
        1.05 kohm, WAIT of six cycles. The stage-2 sink no longer follows the
        core current (design notes, section 3).
      - loop at every corner
@@ -82,7 +85,8 @@ that covers it. Benches are run as ``signoff sim signoff/aldref.toml BENCH
      - The start-up is gated off while the loop is open, and its pull-down
        is a thick-oxide NMOS. Gate tunnelling of the core mirror still
        droops VG by a few millivolts; it is measured, not removed.
-     - powerup prints vg_droop_mv at every corner (ff_hot in particular)
+     - powerup prints vg_droop_mv at every corner: 4.4 mV at tt, 1.5 mV at
+       ss_cold and 12.2 mV at ff_hot; open in signoff/pending (vg_droop)
    * - M1
      - The first figure drew the (+) input to the IBIAS column.
      - minor

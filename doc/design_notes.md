@@ -61,7 +61,8 @@ pull-down barely conducts with its gate below about 0.9 V. Once the supply
 is up it pulls VG to 0 V, VREF overshoots to about 1 V, and the loop needs
 until 16.8 us to settle (startup at ss_cold). The SETTLE state ends at
 15 us, so at ss_cold VG is sampled before the core has settled. This is
-listed in signoff/pending (settle_ss_cold).
+listed in signoff/pending (settle_sample), together with ff_hot, where the
+loop settles at 15.0 us.
 
 ## 3. Loop and amplifier
 
