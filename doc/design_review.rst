@@ -74,7 +74,7 @@ that covers it. Benches are run as ``signoff sim signoff/aldref.toml BENCH
      - The phase-margin budget did not follow from its poles and came out at
        52 to 55 deg at ss_cold.
      - serious
-     - Crossover 144 to 182 kHz, second stage 8 uA, S_OUT of at most
+     - Crossover 137 to 172 kHz, second stage 8 uA, S_OUT of at most
        1.05 kohm, WAIT of six cycles. The stage-2 sink no longer follows the
        core current (design notes, section 3).
      - loop at every corner

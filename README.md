@@ -95,35 +95,36 @@ scripts/gen_trim_map.py).
 
 ## 4. Results
 
-All figures come from the schematic (no block is drawn yet) and were printed
-by `signoff sim signoff/aldref.toml BENCH --corner CORNER` runs of this
-design, with 30 fixed-seed mismatch samples at tt where the row asks for
-them. The table gives the worst value over the corners unless a corner is
-named.
+All figures come from the schematic, because no block is drawn yet. They
+were printed by the CI run of this design (`make test`, which runs
+`signoff run signoff/aldref.toml`), with 30 fixed-seed mismatch samples at
+tt where the row asks for them. The tempco figures come from
+`signoff sim signoff/aldref.toml tempco --corner CORNER` runs. The table
+below gives each row at the three corners.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | vref_typ, vref_corners | 588 to 612 mV at tt, 570 to 630 mV | 598.80 mV | 600.42 mV | 596.76 mV | powerup |
 | ready_time | at most 40 us | 35.50 us | 35.50 us | 35.50 us | powerup |
-| ready_accuracy | at most 1 mV | 0.010 mV | 0.010 mV | 0.024 mV | powerup |
+| ready_accuracy | at most 1 mV | 0.010 mV | 0.011 mV | 0.028 mV | powerup |
 | supply_current | at most 80 uA at tt | 27.2 uA | | | powerup |
-| offset_after_cal | at most 0.6 mV, every sample | 0.505 mV (worst of 30) | | | powerup |
-| vref_sigma | at most 2.667 mV | 2.13 mV (30 samples) | | | powerup |
+| offset_after_cal | at most 0.6 mV in every sample | 0.505 mV, worst of 30 | | | powerup |
+| vref_sigma | at most 2.667 mV | 2.13 mV over 30 samples | | | powerup |
 | tempco | at most 60 ppm/C | 13.2 ppm/C | 25.2 ppm/C | 6.0 ppm/C | tempco |
-| phase_margin | at least 55 deg | 61.7 deg | 60.2 deg | 61.6 deg | loop |
-| psrr_dc | at least 45 dB | 49.4 dB | 44.0 dB (missed) | 56.9 dB | psrr |
+| phase_margin | at least 55 deg | 62.0 deg | 61.3 deg | 62.4 deg | loop |
+| psrr_dc | at least 45 dB | 48.3 dB | 44.2 dB, missed | 46.2 dB | psrr |
 | psrr_1mhz (stretch) | at least 20 dB | 22.1 dB | 21.7 dB | 22.3 dB | psrr |
-| noise (stretch) | at most 200 uV | 466 uV (missed) | 438 uV | 468 uV | noise |
+| noise (stretch) | at most 200 uV | 469 uV, missed | 437 uV, missed | 498 uV, missed | noise |
 | startup_time | at most 20 us | 13.7 us | 16.8 us | 15.0 us | startup |
 | startup_off | at most 10 nA | under 0.1 nA | under 0.1 nA | under 0.1 nA | startup |
 
-The calibration at tt moves a forced 10 mV amplifier offset to 0.11 mV
-(+10 mV) and 0.50 mV (-10 mV), as recorded in runs/forced_offset. The trim
-sweep in runs/trim_sweep flips at the same code upwards and downwards, and
+The calibration at tt leaves 0.11 mV of a forced +10 mV amplifier offset
+and 0.50 mV of a forced -10 mV one (runs/forced_offset). The trim sweep in
+runs/trim_sweep flips at the same code upwards and downwards, and
 runs/startup_ss_cold records the start-up at ss_cold with TRIM at 0 and 63
-and with a 1 ms ramp. tempco_mismatch, model_agreement and the logic and
-flow rows are reported by the CI run, and signoff/pending gives each open
-row with its reason.
+and with a 1 ms ramp. tempco_mismatch and the rows of the parts not built
+yet are reported by the CI run, and signoff/pending gives each open row with
+its reason.
 
 ## 5. Running
 
@@ -148,9 +149,12 @@ runs 30 fixed-seed samples and prints each sample's offset before and after
 calibration, and `make trim-map KAPPA=...` rewrites the trim map. Single
 benches run as `signoff sim signoff/aldref.toml BENCH --corner tt`.
 
-One powerup run at tt takes about 80 s of CPU on one thread on a quiet
-machine (make typ), against a budget of 5 min. The same run took 268 s of
-CPU while seven other simulations shared the machine.
+One powerup run at tt (make typ) took 268 s of CPU on one thread while
+seven other simulations shared the eight cores, within its budget of 5 min.
+On a quiet machine an earlier version of the design took about 80 s.
+The whole CI run (.ci/run) is estimated at about 85 min on eight cores from
+its progress, against an aim of 30 min. The 33 tempco runs take most of it,
+because every temperature point is a power-up transient.
 
 ## 6. Open items
 
