@@ -98,9 +98,8 @@ scripts/gen_trim_map.py).
 All figures come from the schematic, because no block is drawn yet. They
 were printed by the CI run of this design (`make test`, which runs
 `signoff run signoff/aldref.toml`), with 30 fixed-seed mismatch samples at
-tt where the row asks for them. The tempco figures come from
-`signoff sim signoff/aldref.toml tempco --corner CORNER` runs. The table
-below gives each row at the three corners.
+tt where the row asks for them. The table below gives each row at the
+three corners.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -111,6 +110,7 @@ below gives each row at the three corners.
 | offset_after_cal | at most 0.6 mV in every sample | 0.505 mV, worst of 30 | | | powerup |
 | vref_sigma | at most 2.667 mV | 2.13 mV over 30 samples | | | powerup |
 | tempco | at most 60 ppm/C | 13.2 ppm/C | 25.2 ppm/C | 6.0 ppm/C | tempco |
+| tempco_mismatch | at most 60 ppm/C in every sample | 41.8 ppm/C, worst of 29; sample 4 voided | | | tempco |
 | phase_margin | at least 55 deg | 62.0 deg | 61.3 deg | 62.4 deg | loop |
 | psrr_dc | at least 45 dB | 48.3 dB | 44.2 dB, missed | 46.2 dB | psrr |
 | psrr_1mhz (stretch) | at least 20 dB | 22.1 dB | 21.7 dB | 22.3 dB | psrr |
@@ -122,9 +122,8 @@ The calibration at tt leaves 0.11 mV of a forced +10 mV amplifier offset
 and 0.50 mV of a forced -10 mV one (runs/forced_offset). The trim sweep in
 runs/trim_sweep flips at the same code upwards and downwards, and
 runs/startup_ss_cold records the start-up at ss_cold with TRIM at 0 and 63
-and with a 1 ms ramp. tempco_mismatch and the rows of the parts not built
-yet are reported by the CI run, and signoff/pending gives each open row with
-its reason.
+and with a 1 ms ramp. signoff/pending gives each open row with its reason,
+among them the rows of the parts not built yet.
 
 ## 5. Running
 
@@ -152,11 +151,16 @@ benches run as `signoff sim signoff/aldref.toml BENCH --corner tt`.
 One powerup run at tt (make typ) took 268 s of CPU on one thread while
 seven other simulations shared the eight cores, within its budget of 5 min.
 On a quiet machine an earlier version of the design took about 80 s.
-The whole CI run (.ci/run) is estimated at about 85 min on eight cores from
-its progress, against an aim of 30 min. The 33 tempco runs take most of it,
-because every temperature point is a power-up transient.
+The CI run of this design (.ci/run in a fresh clone) took 63 min on eight
+cores, against an aim of 30 min, while a stray process of an earlier,
+stopped run shared the machine for most of that time. The 33 tempco runs
+take most of it, because every temperature point is a power-up transient.
 
 ## 6. Open items
+
+The last CI run ended SIGNOFF FAIL, because sample 4 of tempco_mismatch was
+voided by a time step too small in one of its transients. That row was then
+added to signoff/pending, and CI has not been run again since.
 
 Every figure not yet met and every part not built yet is listed in
 signoff/pending with its reason. The design notes (doc/design_notes.md)

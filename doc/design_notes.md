@@ -140,3 +140,10 @@ point, for the search and for the sweep, as the end of a 30 us power-up
 transient, read as the mean over its last 2 us. The sweep has six points
 25 C apart, which misses the peak of a parabolic VREF(T) by at most 1/25 of
 its box.
+
+**Voided tempco sample.** In the CI run, the power-up transient of
+mismatch sample 4 at -15 C stopped at 4.4 us with a time step too small in
+the Q1 HBTs. The bench reruns such a transient at half the step, which then
+read 7.8 ppm/C for the sample, but any ngspice error in the log voids the
+run, so tempco_mismatch has no value for it. The row is listed in
+signoff/pending until the transient itself passes at every sample.
