@@ -49,8 +49,9 @@ cready  ready 0     20f
 * transient operating point of ngspice fails at -40 C.
 
 * A transient that stops early, which a time step too small in the HBTs can
-* do, is run once more at half the step. One that stops again leaves the
-* figures unprinted, so the run fails.
+* do, is run once more at half the step, and one that stops again leaves the
+* figures unprinted. The sign-off still voids a run whose log holds the
+* first error, so the rerun only shows the sample's figure.
 set failed = 0
 
 * ---------------------------------------------------------------- search
