@@ -57,6 +57,7 @@ $(COSIM)/$(FSM_TOP).so: $(FSM_SOURCES) $(ROOT)/rtl/aldref_trim_map.svh
 # ----------------------------------------------------------------------
 SIGNOFF     ?= signoff
 CONFIG      := signoff/aldref.toml
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 typ: build
 	$(SIGNOFF) sim $(CONFIG) powerup --corner tt --samples 0
@@ -75,7 +76,11 @@ test: build
 	$(PYTHON) -m unittest discover -s tests -v
 	@echo "---------------------------------------- signoff/pending"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------
 # Trim code map

@@ -112,9 +112,11 @@ that covers it. Benches are run as ``signoff sim signoff/aldref.toml BENCH
      - offset_after_cal and phase_margin can pass on the schematic
        amplifier while the drawn one misses them.
      - serious
-     - The drawn aldref_amp with its trim DAC gets an analog configuration,
-       and powerup and loop will take its extracted netlist.
-     - signoff/pending (aldref_amp_drawn), not built yet
+     - The drawn aldref_amp with its trim DAC is judged alone in
+       signoff/aldref_amp.toml, and powerup and loop will take its
+       extracted netlist.
+     - signoff/aldref_amp.toml (amptrim, on the schematic until the layout
+       exists); signoff/pending (aldref_amp_drawn), layout not built yet
    * - C3
      - No signal fires the latch; firing on CLK either reads the reset state
        or keeps kicking the closed loop after READY.

@@ -1,0 +1,169 @@
+* aldref-selfcal amplifier trim bench
+
+* ============================================================================
+* amptrim.sp    Error amplifier alone, plain trim search
+* ============================================================================
+
+.include ../circuits/aldref_core.spice
+.include ../circuits/aldref_comp.spice
+
+.param vdd  = 1.2
+.param iref = 4u
+.param hi   = {vdd}
+
+vsup   vdd  0  dc {vdd}
+
+* ---------------------------------------------------------------- core at nominal current
+* A 30/30 um diode sets VG from the bench's current, which the search below
+* moves until A equals B, so the core sits where its own loop holds it.
+xmg    vg  vg  vdd  vdd  sg13_lv_pmos  w=30u  l=30u
+iref   vg  0   dc {iref}
+xcore  vdd 0 vg a b qc vref ibias  aldref_core
+
+* ---------------------------------------------------------------- amplifier, inputs shorted at A
+vdiff  inp  a  dc 0
+xamp   vdd 0 vg inp a ibias n1 nd x vout
++      t0 t1 t2 t3 t4 t5 search  aldref_amp
+
+* S_12 closed, so X has its DC level; the latch, idle, loads N1 and ND
+rs12   n1  x  1k
+xcomp  vdd 0 n1 nd strb comp  aldref_comp
+vstrb  strb  0  dc 0
+
+* ---------------------------------------------------------------- loads
+xcload  vref  0  cap_cmim  w=36.5u  l=36.5u
+xmload  0  vref  0  0  sg13_lv_nmos  w=10u  l=2u
+
+* ---------------------------------------------------------------- code bits
+vb0  s0  0  dc 0
+vb1  s1  0  dc 0
+vb2  s2  0  dc 0
+vb3  s3  0  dc 0
+vb4  s4  0  dc 0
+vb5  s5  0  dc 0
+vbs  ss  0  dc 0
+rb0  s0  t0      1k
+rb1  s1  t1      1k
+rb2  s2  t2      1k
+rb3  s3  t3      1k
+rb4  s4  t4      1k
+rb5  s5  t5      1k
+rbs  ss  search  1k
+
+.control
+* Every op opens a new plot that hides earlier vectors, so the search state
+* is kept in variables.
+let high = @vsup[dc]
+set high = "$&high"
+
+* ---------------------------------------------------------------- nominal current
+* The bracket starts above 2 uA, because below it the core has a second
+* balance with almost all of its current in the resistors.
+set ilow = 2.5e-6
+set ihigh = 8e-6
+alter iref dc = $ihigh
+op
+let above = v(a) gt v(b)
+set above_high = "$&above"
+alter iref dc = $ilow
+op
+let above = v(a) gt v(b)
+set above_low = "$&above"
+if $above_low = $above_high
+  echo "Error: A and B do not cross between 2.5 and 8 uA"
+  quit 1
+end
+repeat 24
+  let imid = ($ilow + $ihigh) / 2
+  set imid = "$&imid"
+  alter iref dc = $imid
+  op
+  let above = v(a) gt v(b)
+  if above eq $above_low
+    set ilow = $imid
+  else
+    set ihigh = $imid
+  end
+end
+let icore = ($ilow + $ihigh) / 2
+set icore = "$&icore"
+alter iref dc = $icore
+
+* ---------------------------------------------------------------- plain search
+* MSB first with the half-unit source on. A bit stays set while N1 is
+* above ND, because the trial code is still low.
+alter vbs dc = $high
+set code = 0
+foreach weight 32 16 8 4 2 1
+  let trial = $code + $weight
+  set trial = "$&trial"
+  let level = $high * (floor($trial / 1) - 2 * floor($trial / 2))
+  alter vb0 dc = $&level
+  let level = $high * (floor($trial / 2) - 2 * floor($trial / 4))
+  alter vb1 dc = $&level
+  let level = $high * (floor($trial / 4) - 2 * floor($trial / 8))
+  alter vb2 dc = $&level
+  let level = $high * (floor($trial / 8) - 2 * floor($trial / 16))
+  alter vb3 dc = $&level
+  let level = $high * (floor($trial / 16) - 2 * floor($trial / 32))
+  alter vb4 dc = $&level
+  let level = $high * (floor($trial / 32) - 2 * floor($trial / 64))
+  alter vb5 dc = $&level
+  op
+  if v(n1) gt v(nd)
+    set code = $trial
+  end
+end
+
+* ---------------------------------------------------------------- residual offset
+* The found code with the half-unit source off, and the input difference
+* that balances N1 against ND. The bits already hold the last trial, so
+* they are set again from the code.
+alter vbs dc = 0
+let level = $high * (floor($code / 1) - 2 * floor($code / 2))
+alter vb0 dc = $&level
+let level = $high * (floor($code / 2) - 2 * floor($code / 4))
+alter vb1 dc = $&level
+let level = $high * (floor($code / 4) - 2 * floor($code / 8))
+alter vb2 dc = $&level
+let level = $high * (floor($code / 8) - 2 * floor($code / 16))
+alter vb3 dc = $&level
+let level = $high * (floor($code / 16) - 2 * floor($code / 32))
+alter vb4 dc = $&level
+let level = $high * (floor($code / 32) - 2 * floor($code / 64))
+alter vb5 dc = $&level
+
+set vlow = -5e-3
+set vhigh = 5e-3
+alter vdiff dc = $vlow
+op
+let above = v(n1) gt v(nd)
+set above_low = "$&above"
+alter vdiff dc = $vhigh
+op
+let above = v(n1) gt v(nd)
+set above_high = "$&above"
+if $above_low = $above_high
+  echo "Error: the residual offset lies outside 5 mV"
+  quit 1
+end
+repeat 20
+  let vmid = ($vlow + $vhigh) / 2
+  set vmid = "$&vmid"
+  alter vdiff dc = $vmid
+  op
+  let above = v(n1) gt v(nd)
+  if above eq $above_low
+    set vlow = $vmid
+  else
+    set vhigh = $vmid
+  end
+end
+
+let icore_ua = 1e6 * $icore
+let trim_code = $code
+let offset_mv = 1e3 * abs($vlow + $vhigh) / 2
+print icore_ua trim_code offset_mv
+.endc
+
+.end

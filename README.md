@@ -118,6 +118,21 @@ three corners.
 | startup_time | at most 20 us | 13.7 us | 16.8 us | 15.0 us | startup |
 | startup_off | at most 10 nA | under 0.1 nA | under 0.1 nA | under 0.1 nA | startup |
 
+The error amplifier with its trim DAC is also judged alone, in
+signoff/aldref_amp.toml. Its bench amptrim (benches/amptrim.sp) places the
+amplifier on the nodes of a core biased at the current where A equals B,
+loads N1 and ND with the latch, runs the plain six-bit search with the
+half-unit source and prints the input offset that remains with the found
+code. The table below gives its row, from the schematic, as printed by
+`signoff run signoff/aldref_amp.toml` in the CI run.
+
+| Row | Limit | tt | Bench |
+|---|---|---|---|
+| amp_offset_after_trim | at most 0.6 mV in every sample | 0.197 mV, worst of 30 | amptrim |
+
+The configuration judges this row on the extracted amplifier, so it stays
+in signoff/pending until the amplifier is drawn.
+
 The calibration at tt leaves 0.11 mV of a forced +10 mV amplifier offset
 and 0.50 mV of a forced -10 mV one (runs/forced_offset). The trim sweep in
 runs/trim_sweep flips at the same code upwards and downwards, and
@@ -128,7 +143,8 @@ among them the rows of the parts not built yet.
 ## 5. Running
 
 The project needs the sign-off command `signoff`, which judges every figure
-against the locked limits in signoff/aldref.limits.toml. Its last line is
+against the locked limits in signoff/aldref.limits.toml (the whole
+reference) and signoff/aldref_amp.limits.toml (the error amplifier alone). Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending, which `make test`
 prints. It also needs ngspice with d_cosim, Verilator, Python 3 with numpy
@@ -142,6 +158,8 @@ On a fresh machine, the main job (the whole reference from ramp to READY at
 and the tests, as CI runs them, with
 
     make test
+
+which runs `signoff run` on each configuration in signoff/.
 
 `make corners` repeats the power-up at the three corners, `make mismatch`
 runs 30 fixed-seed samples and prints each sample's offset before and after

@@ -147,3 +147,11 @@ the Q1 HBTs. The bench reruns such a transient at half the step, which then
 read 7.8 ppm/C for the sample, but any ngspice error in the log voids the
 run, so tempco_mismatch has no value for it. The row is listed in
 signoff/pending until the transient itself passes at every sample.
+
+**Second balance of the core at low current.** The amptrim bench sets the
+core current by bisection until A equals B. Bracketed from 1 uA, half of the
+30 mismatch samples ended at the upper bound, because A − B also changes
+sign near 1 uA, where almost all of the current flows in R2A and R2B and A
+sits at 0.27 V (tt sample 2: −0.35 mV at 1 uA, +33 mV at 2 uA, +0.7 mV at
+3.9 uA). The bracket now starts at 2.5 uA and the bench stops with an error
+if A − B has the same sign at both ends.
