@@ -96,9 +96,10 @@ scripts/gen_trim_map.py).
 ## 4. Results
 
 All figures come from the schematic, because no block is drawn yet. They
-were printed by the CI run of this design (`make test`, which runs
-`signoff run signoff/aldref.toml`), with 30 fixed-seed mismatch samples at
-tt where the row asks for them. The table below gives each row at the
+were printed by the CI run of commit 8bfeade (`make test`, which runs
+`signoff run` on signoff/aldref.toml and signoff/aldref_amp.toml) with
+ngspice-45, signoff 1.6c and the kit's ihp-sg13g2 0.3.0, with 30 fixed-seed
+mismatch samples at tt where the row asks for them. The table below gives each row at the
 three corners.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -169,16 +170,20 @@ benches run as `signoff sim signoff/aldref.toml BENCH --corner tt`.
 One powerup run at tt (make typ) took 268 s of CPU on one thread while
 seven other simulations shared the eight cores, within its budget of 5 min.
 On a quiet machine an earlier version of the design took about 80 s.
-The CI run of this design (.ci/run in a fresh clone) took 63 min on eight
-cores, against an aim of 30 min, while a stray process of an earlier,
-stopped run shared the machine for most of that time. The 33 tempco runs
-take most of it, because every temperature point is a power-up transient.
+The CI run of commit 8bfeade (.ci/run in a fresh clone with an empty HOME,
+nothing else running) took 22 min 5 s on eight cores and 9995 s of CPU,
+within the aim of 30 min. The spec check of signoff/aldref.toml took
+1185 s of it and that of signoff/aldref_amp.toml 134 s. The 33 tempco runs
+take most of the time, because every temperature point is a power-up
+transient.
 
 ## 6. Open items
 
-The last CI run ended SIGNOFF FAIL, because sample 4 of tempco_mismatch was
-voided by a time step too small in one of its transients. That row was then
-added to signoff/pending, and CI has not been run again since.
+The CI run of commit 8bfeade ended SIGNOFF OPEN for both configurations,
+so every item that failed is listed in signoff/pending. Among them,
+tempco_mismatch has no value for sample 4 at tt, whose first power-up
+transient at -15 C stops with a time step too small in the Q1 HBTs, and
+amp_offset_after_trim waits for the drawn amplifier.
 
 Every figure not yet met and every part not built yet is listed in
 signoff/pending with its reason. The design notes (doc/design_notes.md)
