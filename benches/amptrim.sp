@@ -9,7 +9,6 @@
 
 .param vdd  = 1.2
 .param iref = 4u
-.param hi   = {vdd}
 
 vsup   vdd  0  dc {vdd}
 
@@ -25,8 +24,10 @@ vdiff  inp  a  dc 0
 xamp   vdd 0 vg inp a ibias n1 nd x vout
 +      t0 t1 t2 t3 t4 t5 search  aldref_amp
 
-* S_12 closed, so X has its DC level; the latch, idle, loads N1 and ND
+* S_12 closed, which gives X its DC level
 rs12   n1  x  1k
+
+* idle latch as the load of N1 and ND
 xcomp  vdd 0 n1 nd strb comp  aldref_comp
 vstrb  strb  0  dc 0
 
