@@ -98,18 +98,10 @@ set code = 0
 foreach weight 32 16 8 4 2 1
   let trial = $code + $weight
   set trial = "$&trial"
-  let level = $high * (floor($trial / 1) - 2 * floor($trial / 2))
-  alter vb0 dc = $&level
-  let level = $high * (floor($trial / 2) - 2 * floor($trial / 4))
-  alter vb1 dc = $&level
-  let level = $high * (floor($trial / 4) - 2 * floor($trial / 8))
-  alter vb2 dc = $&level
-  let level = $high * (floor($trial / 8) - 2 * floor($trial / 16))
-  alter vb3 dc = $&level
-  let level = $high * (floor($trial / 16) - 2 * floor($trial / 32))
-  alter vb4 dc = $&level
-  let level = $high * (floor($trial / 32) - 2 * floor($trial / 64))
-  alter vb5 dc = $&level
+  foreach bit 0 1 2 3 4 5
+    let level = $high * (floor($trial / 2 ^ $bit) - 2 * floor($trial / 2 ^ ($bit + 1)))
+    alter vb$bit dc = $&level
+  end
   op
   if v(n1) gt v(nd)
     set code = $trial
@@ -121,18 +113,10 @@ end
 * that balances N1 against ND. The bits already hold the last trial, so
 * they are set again from the code.
 alter vbs dc = 0
-let level = $high * (floor($code / 1) - 2 * floor($code / 2))
-alter vb0 dc = $&level
-let level = $high * (floor($code / 2) - 2 * floor($code / 4))
-alter vb1 dc = $&level
-let level = $high * (floor($code / 4) - 2 * floor($code / 8))
-alter vb2 dc = $&level
-let level = $high * (floor($code / 8) - 2 * floor($code / 16))
-alter vb3 dc = $&level
-let level = $high * (floor($code / 16) - 2 * floor($code / 32))
-alter vb4 dc = $&level
-let level = $high * (floor($code / 32) - 2 * floor($code / 64))
-alter vb5 dc = $&level
+foreach bit 0 1 2 3 4 5
+  let level = $high * (floor($code / 2 ^ $bit) - 2 * floor($code / 2 ^ ($bit + 1)))
+  alter vb$bit dc = $&level
+end
 
 set vlow = -5e-3
 set vhigh = 5e-3
