@@ -21,8 +21,10 @@ xcore  vdd 0 vg a b qc vref ibias  aldref_core
 
 * ---------------------------------------------------------------- amplifier, inputs shorted at A
 vdiff  inp  a  dc 0
+* The shift units stay on the tail and the unit gates follow their diode,
+* because the plain search runs at the nominal current with no code map.
 xamp   vdd 0 vg inp a ibias n1 nd x vout
-+      t0 t1 t2 t3 t4 t5 search  aldref_amp
++      t0 t1 t2 t3 t4 t5 search 0 0 0  aldref_amp
 
 * S_12 closed, which gives X its DC level
 rs12   n1  x  1k

@@ -3,8 +3,8 @@
 * ============================================================================
 * Each output enters through 1 kohm, as the FSM's bridge and buffer would.
 
-.subckt held_code T0 T1 T2 T3 T4 T5 SEARCH HOLD SHORT RST1 STROBE READY
-+ params: code=32 search=0 hold=0 short=0 rst1=0
+.subckt held_code T0 T1 T2 T3 T4 T5 SEARCH SHIFT HOLD SHORT RST1 STROBE READY
++ params: code=32 search=0 shift=0 hold=0 short=0 rst1=0
 
 * code bits
 vt0  s0  0  {vdd * (floor(code / 1)  - 2 * floor(code / 2))}
@@ -22,12 +22,14 @@ rt5  s5  T5  1k
 
 * sequence levels
 vse  sse  0  {vdd * search}
+vsf  ssf  0  {vdd * shift}
 vho  sho  0  {vdd * hold}
 vsh  ssh  0  {vdd * short}
 vr1  sr1  0  {vdd * rst1}
 vst  sst  0  0
 vre  sre  0  {vdd}
 rse  sse  SEARCH  1k
+rsf  ssf  SHIFT   1k
 rho  sho  HOLD    1k
 rsh  ssh  SHORT   1k
 rr1  sr1  RST1    1k

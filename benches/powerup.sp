@@ -28,19 +28,32 @@ crst   rst_n  0      10f
 
 * ---------------------------------------------------------------- reference and FSM
 xtop   vdd 0 vref ready comp t0 t1 t2 t3 t4 t5
-+      search hold short rst1 strobe ready_fsm  aldref_top
++      search shift hold short rst1 strobe ready_fsm  aldref_top
 xfsm   vdd 0 clk rst_n comp t0 t1 t2 t3 t4 t5
-+      search hold short rst1 strobe ready_fsm  aldref_cal
++      search shift hold short rst1 strobe ready_fsm  aldref_cal
 
 * ---------------------------------------------------------------- loads
 xcload  vref  0     cap_cmim      w=36.5u  l=36.5u
 xmload  0     vref  0  0  sg13_lv_nmos  w=10u  l=2u
 cready  ready 0     20f
 
+* ---------------------------------------------------------------- held unit probe
+* Eight DAC units on the held unit gates, drain at the source-node level.
+* Their current is the held current that the search scales its steps by.
+* The probe's own gate current adds about an eighth to the drift of UG.
+* It runs from a copy of VDD, so the supply current leaves it out.
+ehold   vhs  0  vdd  0  1
+xhold   hd   xtop.xamp.xdac.ug  vhs  vhs  sg13_lv_pmos  w=1u  l=10u  m=8
+vhold   hd   0  dc 0.35
+
 .control
-save v(vref) v(ready) v(xtop.a) v(xtop.b) v(xtop.vg) i(vsup)
+save v(vref) v(ready) v(xtop.a) v(xtop.b) v(xtop.vg) i(vsup) i(vhold)
 +    v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vdd)
 tran 5n 50u
+
+* FSM edges of the sample (HOLD rises) and of the last decision (HOLD falls)
+let tsample = 18.5u
+let tclose = 28u
 
 * ---------------------------------------------------------------- READY
 let half = v(vdd)[length(v(vdd))-1] / 2
@@ -56,18 +69,32 @@ let ready_error_mv = 1e3 * max(vref_high - vref_final, vref_final - vref_low)
 
 * ---------------------------------------------------------------- offset before and after
 let diff = v(xtop.a) - v(xtop.b)
-meas tran diff_before avg diff from=13.5u to=14.4u
+let before_from = tsample - 1u
+let before_to = tsample - 0.1u
+meas tran diff_before avg diff from=$&before_from to=$&before_to
 meas tran diff_after avg diff from=45u to=50u
 let offset_before_mv = 1e3 * abs(diff_before)
 let offset_after_mv = 1e3 * abs(diff_after)
 
 * ---------------------------------------------------------------- hold and close
-meas tran vg_sampled find v(xtop.vg) at=15u
-meas tran vg_held find v(xtop.vg) at=28.45u
-meas tran vg_high max v(xtop.vg) from=28.5u to=29.5u
-meas tran vg_low min v(xtop.vg) from=28.5u to=29.5u
+* Held values from 0.2 us after the sample, once the switches have settled,
+* to just before the last decision.
+let held_from = tsample + 0.2u
+let held_to = tclose - 0.05u
+let step_to = tclose + 1u
+meas tran vg_sampled find v(xtop.vg) at=$&held_from
+meas tran vg_held find v(xtop.vg) at=$&held_to
+meas tran vg_high max v(xtop.vg) from=$&tclose to=$&step_to
+meas tran vg_low min v(xtop.vg) from=$&tclose to=$&step_to
 let vg_droop_mv = 1e3 * (vg_held - vg_sampled)
 let vg_step_mv = 1e3 * max(vg_high - vg_held, vg_held - vg_low)
+
+meas tran unit_sampled find i(vhold) at=$&held_from
+meas tran unit_held find i(vhold) at=$&held_to
+let hold_current_pct = 100 * (unit_held - unit_sampled) / unit_sampled
+meas tran vref_sampled find v(vref) at=$&held_from
+meas tran vref_held find v(vref) at=$&held_to
+let core_hold_pct = 100 * (vref_held - vref_sampled) / vref_sampled
 
 * ---------------------------------------------------------------- code
 let last = length(v(vdd)) - 1
@@ -81,7 +108,7 @@ meas tran idd_avg avg i(vsup) from=$&cycle_start to=49.5u
 let idd_ua = -1e6 * idd_avg
 
 print ready_us vref_mv ready_error_mv offset_before_mv offset_after_mv
-print trim_code vg_droop_mv vg_step_mv idd_ua
+print trim_code vg_droop_mv vg_step_mv hold_current_pct core_hold_pct idd_ua
 .endc
 
 .end

@@ -15,34 +15,51 @@ vsup   vsrc  0    pwl(0 0 {tramp} {vdd})
 rsup   vsrc  vdd  1
 
 xtop   vdd 0 vref ready comp t0 t1 t2 t3 t4 t5
-+      search hold short rst1 strobe ready_fsm  aldref_top
-xcode  t0 t1 t2 t3 t4 t5 search hold short rst1 strobe ready_fsm  held_code  code={code}
++      search shift hold short rst1 strobe ready_fsm  aldref_top
+xcode  t0 t1 t2 t3 t4 t5 search shift hold short rst1 strobe ready_fsm  held_code  code={code}
 
 xcload  vref  0     cap_cmim      w=36.5u  l=36.5u
 xmload  0     vref  0  0  sg13_lv_nmos  w=10u  l=2u
 cready  ready 0     20f
 
-.tran {tramp / 2000} {tramp + 30u}
-
 .control
-save v(vref) v(xtop.vg) @n.xtop.xsu.xminj.nsg13_hv_nmos[ids]
-run
+save v(vref) v(vdd) @n.xtop.xsu.xmpd1.nsg13_lv_nmos[ids]
 
-* ---------------------------------------------------------------- settling
+* ---------------------------------------------------------------- 10 us ramp
+tran 5n 40u
+
 let last = length(time) - 1
 let tend = time[last]
 let tfrom = tend - 2e-6
 meas tran vref_final avg v(vref) from=$&tfrom to=$&tend
 let outside = abs(v(vref) - vref_final) gt 0.01 * vref_final
 let start_us = 1e6 * vecmax(time * outside)
+let unsettled = abs(v(vref) - vref_final) gt 0.002 * vref_final
+let settled_us = 1e6 * vecmax(time * unsettled)
+let vref_peak_mv = 1e3 * vecmax(v(vref))
 
-* ---------------------------------------------------------------- injection left on
-let inject = abs(@n.xtop.xsu.xminj.nsg13_hv_nmos[ids])
+* injection left on once the core runs
+let inject = abs(@n.xtop.xsu.xmpd1.nsg13_lv_nmos[ids])
 meas tran inject_avg avg inject from=$&tfrom to=$&tend
 let inject_na = 1e9 * inject_avg
 let vref_mv = 1e3 * vref_final
+let high = v(vdd)[last]
 
-print start_us inject_na vref_mv
+print start_us settled_us vref_peak_mv inject_na vref_mv
+
+* ---------------------------------------------------------------- 1 ms ramp
+* Times are from the end of the ramp.
+alter @vsup[pwl] = [ 0 0 1m $&high ]
+tran 50n 1.04m
+
+let last = length(time) - 1
+let tend = time[last]
+let tfrom = tend - 2e-6
+meas tran vref_slow_final avg v(vref) from=$&tfrom to=$&tend
+let unsettled = abs(v(vref) - vref_slow_final) gt 0.002 * vref_slow_final
+let settled_slow_us = 1e6 * (vecmax(time * unsettled) - 1e-3)
+let vref_peak_slow_mv = 1e3 * vecmax(v(vref))
+print settled_slow_us vref_peak_slow_mv
 .endc
 
 .end

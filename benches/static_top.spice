@@ -8,12 +8,12 @@
 
 .subckt aldref_static VDD VSS VREF READY COMP
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-+ SEARCH HOLD SHORT RST1 STROBE READY_IN
++ SEARCH SHIFT HOLD SHORT RST1 STROBE READY_IN
 
 xcore  VDD VSS VG A B QC VREF IBIAS  aldref_core
-xsu    VDD VSS VG X QC HOLD  aldref_startup
+xsu    VDD VSS VG X QC HOLD SINKOFF  aldref_startup
 xamp   VDD VSS VG INP A IBIAS N1 ND X VOUT
-+      TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH  aldref_amp
++      TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH SHIFT HOLD SINKOFF  aldref_amp
 xsw    VDD VSS VG VOUT N1 X ND A B INP HOLD SHORT RST1  aldref_calsw
 xcomp  VDD VSS N1 ND STROBE COMP  aldref_comp
 

@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt aldref_amp VDD VSS VG INP INN IBIAS N1 ND X VOUT
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH SHIFT HOLD SINKOFF
 
 * The INN device drives the mirror diode ND and the INP device drives N1.
 * With the inverting second stage this makes INP the non-inverting input of
@@ -39,6 +39,9 @@ xrd3   NRD3   NSRS   VSS  rppd  w=0.5u  l=150u
 xmsd   NSDM   NSR    VSS  VSS  sg13_lv_nmos  w=1u  l=4u  m=4       ; diode, same units as the sink
 xmsdc  NSR    NSR    NSDM VSS  sg13_lv_nmos  w=8u  l=1u  m=4
 xm7    N7M    NSR    VSS  VSS  sg13_lv_nmos  w=1u  l=4u  m=40      ; 8 uA stage-2 sink, 10 x the diode
+
+* sink off while the start-up injects, so only the start-up moves VG then
+xmsoff NSR    SINKOFF VSS VSS  sg13_lv_nmos  w=0.6u  l=0.13u
 xm7c   VOUT   NSR    N7M  VSS  sg13_lv_nmos  w=8u  l=1u  m=40
 
 * ---------------------------------------------------------------- input pair
@@ -60,7 +63,7 @@ xm4    N1     ND     VDD  VDD  sg13_lv_pmos  w=4u  l=1u
 
 * ---------------------------------------------------------------- trim DAC
 xdac   VDD VSS IDAC S1 S2 TAIL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH
-+      aldref_trimdac
++      SHIFT HOLD  aldref_trimdac
 
 * ---------------------------------------------------------------- second stage
 * ten load units at ten times the load current, so X sits at ND at balance,

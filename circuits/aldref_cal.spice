@@ -3,7 +3,7 @@
 * ======================================================================
 
 .subckt aldref_cal VDD VSS CLK RST_N COMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-+ SEARCH HOLD SHORT RST1 STROBE READY
++ SEARCH SHIFT HOLD SHORT RST1 STROBE READY
 
 * VDD is left open because the bridge levels come from the vdd parameter.
 
@@ -15,13 +15,13 @@ ain   [%vd(CLK VSS) %vd(RST_N VSS) %vd(COMP VSS)]
 * Vector order follows rtl/aldref_cal_cosim.sv, most significant bit first.
 afsm  [clk_d rst_n_d comp_d]
 +     [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
-+      search_d hold_d short_d rst1_d strobe_d ready_d] aldref_cal_fsm
++      search_d shift_d hold_d short_d rst1_d strobe_d ready_d] aldref_cal_fsm
 
 * ---------------------------------------------------------------- outputs
 aout  [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
-+      search_d hold_d short_d rst1_d strobe_d ready_d]
++      search_d shift_d hold_d short_d rst1_d strobe_d ready_d]
 +     [%vd(TRIM5 VSS) %vd(TRIM4 VSS) %vd(TRIM3 VSS) %vd(TRIM2 VSS)
-+      %vd(TRIM1 VSS) %vd(TRIM0 VSS) %vd(SEARCH VSS) %vd(HOLD VSS)
++      %vd(TRIM1 VSS) %vd(TRIM0 VSS) %vd(SEARCH VSS) %vd(SHIFT VSS) %vd(HOLD VSS)
 +      %vd(SHORT VSS) %vd(RST1 VSS) %vd(STROBE VSS) %vd(READY VSS)] aldref_cal_out
 
 * ---------------------------------------------------------------- models

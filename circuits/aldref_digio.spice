@@ -4,9 +4,9 @@
 * ============================================================================
 
 .subckt aldref_digio VDD VSS
-+ TRIM0_IN TRIM1_IN TRIM2_IN TRIM3_IN TRIM4_IN TRIM5_IN SEARCH_IN HOLD_IN
++ TRIM0_IN TRIM1_IN TRIM2_IN TRIM3_IN TRIM4_IN TRIM5_IN SEARCH_IN SHIFT_IN HOLD_IN
 + SHORT_IN RST1_IN STROBE_IN READY_IN COMP_IN
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH HOLD SHORT RST1 STROBE READY COMP
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH SHIFT HOLD SHORT RST1 STROBE READY COMP
 
 * ----------------------------------------------------------------------------
 * Trim code
@@ -53,6 +53,12 @@ XNSA   SEB      SEARCH_IN VSS VSS  sg13_lv_nmos w=0.30u l=0.13u
 XPSA   SEB      SEARCH_IN VDD VDD  sg13_lv_pmos w=0.70u l=0.13u
 XNSB   SEARCH   SEB      VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
 XPSB   SEARCH   SEB      VDD  VDD  sg13_lv_pmos w=1.40u l=0.13u
+
+* SHIFT
+XNFA   SFB      SHIFT_IN VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XPFA   SFB      SHIFT_IN VDD  VDD  sg13_lv_pmos w=0.70u l=0.13u
+XNFB   SHIFT    SFB      VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
+XPFB   SHIFT    SFB      VDD  VDD  sg13_lv_pmos w=1.40u l=0.13u
 
 * ----------------------------------------------------------------------------
 * Switch controls
@@ -109,6 +115,7 @@ CW3    TRIM3    VSS  10f
 CW4    TRIM4    VSS  10f
 CW5    TRIM5    VSS  10f
 CWS    SEARCH   VSS  10f
+CWF    SHIFT    VSS  10f
 CWH    HOLD     VSS  20f
 CWT    SHORT    VSS  10f
 CWR    RST1     VSS  10f

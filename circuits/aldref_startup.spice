@@ -2,7 +2,7 @@
 * aldref_startup.spice    Current-injection start-up for the core
 * ============================================================================
 
-.subckt aldref_startup VDD VSS VG X QC HOLD
+.subckt aldref_startup VDD VSS VG X QC HOLD SINKOFF
 
 * ---------------------------------------------------------------- R1-Q2 branch sense
 * Ten Nx=8 HBTs at the Q2 node carry 10/200 of the Q2 current, about 92 nA
@@ -51,17 +51,46 @@ xmn2n  INJ   HOLD  VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 xmi2p  INJB  INJ   VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u
 xmi2n  INJB  INJ   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 
-* ---------------------------------------------------------------- outputs
-* VG pull-down, about 16 uA at ss_cold
-* Thick oxide, because an off lv NMOS leaks 4 to 13 nA into the held VG at
-* ff_hot for lengths of 10 to 2 um. This one leaks under 20 pA there.
-xminj   VG  INJ   VSS  VSS  sg13_hv_nmos  w=0.6u  l=0.45u
+* ---------------------------------------------------------------- level stop
+* A quarter-size replica of a core mirror leg, powered only while injecting.
+* Its current into R_L crosses the detector's threshold near twice the
+* nominal leg current, and the pull-down stops there, so VG is never pulled
+* far past its working level and the loop settles from a bounded start.
+xmre   RS    INJB  VDD  VDD  sg13_lv_pmos  w=1u    l=0.5u
+xmrp   LV    VG    RS   VDD  sg13_lv_pmos  w=7.5u  l=30u       ; W/L a quarter of the mirror
+xrl    LV    RLM   VSS  rppd  w=0.5u  l=200u                    ; R_L, 2 x 104 kohm
+xrl2   RLM   VSS   VSS  rppd  w=0.5u  l=200u
 
-* stage-2 hold-off while injecting
-xmxoff  X   INJB  VDD  VDD  sg13_lv_pmos  w=1u  l=0.5u
+* detector, LVB low once the replica passes the level
+xmlp   LVB   VSS   VDD  VDD  sg13_lv_pmos  w=0.15u  l=10u       ; about 0.3 uA pull-up
+xmln   LVB   LV    VSS  VSS  sg13_lv_nmos  w=2u     l=0.5u
+
+* pull = inject and not at level
+xmp1p  PLB   INJ   VDD  VDD  sg13_lv_pmos  w=0.3u  l=0.13u
+xmp2p  PLB   LVB   VDD  VDD  sg13_lv_pmos  w=0.3u  l=0.13u
+xmp1n  PLB   INJ   PLM  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
+xmp2n  PLM   LVB   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
+xmp3p  PULL  PLB   VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u
+xmp3n  PULL  PLB   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
+
+* ---------------------------------------------------------------- outputs
+* VG pull-down, a two-device stack
+* Off, the middle node is lifted to VDD, so the device at VG sees its gate
+* 0.4 to 0.7 V below its source and leaks orders of magnitude less than a
+* single lv device at zero gate voltage (4 to 13 nA at ff_hot).
+xmpd1  VG    PULL  PDM  VSS  sg13_lv_nmos  w=0.6u  l=0.5u
+xmpd2  PDM   PULL  VSS  VSS  sg13_lv_nmos  w=0.6u  l=0.5u
+xmlift PDM   PULL  VDD  VDD  sg13_lv_pmos  w=0.3u  l=0.13u
+
+* stage-2 hold-off and sink-off while injecting
+xmxoff X     INJB  VDD  VDD  sg13_lv_pmos  w=1u  l=0.5u
+xmsk   SINKOFF  INJB  VDD  VDD  sg13_lv_pmos  w=0.3u  l=0.13u
+xmskn  SINKOFF  INJB  VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 
 * estimated wire loads
-cwsn   SN   VSS  10f
-cwinj  INJ  VSS  10f
+cwsn    SN    VSS  10f
+cwinj   INJ   VSS  10f
+cwlv    LV    VSS  5f
+cwpull  PULL  VSS  10f
 
 .ends aldref_startup

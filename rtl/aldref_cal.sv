@@ -8,6 +8,7 @@ module aldref_cal (
     input  logic       COMP,
     output logic [5:0] TRIM,
     output logic       SEARCH,
+    output logic       SHIFT,
     output logic       HOLD,
     output logic       SHORT,
     output logic       RST1,
@@ -18,119 +19,166 @@ module aldref_cal (
     `include "aldref_trim_map.svh"
 
     // ------------------------------------------------------------------
-    // States and cycle budget
+    // States and step budget
     // ------------------------------------------------------------------
-    typedef enum logic [2:0] {
-        STATE_SETTLE  = 3'd0,
-        STATE_SAMPLE  = 3'd1,
-        STATE_SHORT   = 3'd2,
-        STATE_SAR     = 3'd3,
-        STATE_CLOSE   = 3'd4,
-        STATE_WAIT    = 3'd5,
-        STATE_READY   = 3'd6
-    } state_t;
+    typedef enum logic [1:0] {
+        MODE_SETTLE = 2'd0,
+        MODE_SEARCH = 2'd1,
+        MODE_WAIT   = 2'd2,
+        MODE_READY  = 2'd3
+    } mode_t;
 
-    localparam logic [3:0] SETTLE_LAST = 4'd4;
-    localparam logic [3:0] SAR_LAST    = 4'd11;
-    localparam logic [3:0] WAIT_LAST   = 4'd5;
+    // SETTLE and WAIT count rising edges. The search counts half cycles:
+    // step 0 samples, step 1 shorts the inputs, and each bit then takes
+    // three steps (release, strobe, read with the next reset).
+    localparam logic [4:0] SETTLE_LAST = 5'd8;
+    localparam logic [4:0] SEARCH_LAST = 5'd18;
+    localparam logic [4:0] WAIT_LAST   = 5'd6;
     localparam logic [5:0] TRIM_MID    = 6'd32;
 
-    state_t     state;
-    logic [3:0] count;
-    logic [2:0] bit_index;
+    typedef struct packed {
+        mode_t      mode;
+        logic [4:0] count;
+        logic [5:0] final_code;
+        logic [2:0] bit_index;
+        logic [5:0] trim;
+        logic       search;
+        logic       shift;
+        logic       hold;
+        logic       short_inputs;
+        logic       rst1;
+        logic       strobe;
+        logic       ready;
+    } state_t;
 
-    // Two cycles a bit, MSB first
-    assign bit_index = 3'd5 - count[3:1];
+    function automatic state_t reset_state();
+        state_t reset;
+        reset              = '0;
+        reset.mode         = MODE_SETTLE;
+        reset.final_code   = TRIM_MID;
+        reset.bit_index    = 3'd5;
+        reset.trim         = TRIM_MID;
+        return reset;
+    endfunction
+
+    state_t state, next_rise, next_fall;
 
     // ------------------------------------------------------------------
-    // Sequencer
+    // Next state on either edge
     // ------------------------------------------------------------------
+    function automatic state_t advance(input state_t now, input logic comp, input logic rising);
+        state_t     next;
+        logic [5:0] decided;
+        logic [1:0] phase;
+        next = now;
+
+        case (now.mode)
+            MODE_SETTLE: begin
+                if (rising) begin
+                    if (now.count == SETTLE_LAST) begin
+                        next.mode                    = MODE_SEARCH;
+                        next.count                   = '0;
+                        next.hold                    = 1'b1;
+                        next.rst1                    = 1'b1;
+                        next.shift                   = 1'b1;
+                        next.final_code              = TRIM_MID;
+                        next.bit_index               = 3'd5;
+                        {next.trim, next.search}     = aldref_search_setting(TRIM_MID);
+                    end else begin
+                        next.count = now.count + 5'd1;
+                    end
+                end
+            end
+
+            MODE_SEARCH: begin
+                next.count = now.count + 5'd1;
+                if (now.count == 5'd0) begin
+                    next.short_inputs = 1'b1;
+                end else begin
+                    phase = 2'((now.count - 5'd1) % 5'd3);
+                    case (phase)
+                        2'd0: next.rst1   = 1'b0;
+                        2'd1: next.strobe = 1'b1;
+                        default: begin
+                            decided                  = now.final_code;
+                            decided[now.bit_index]   = comp;
+                            next.strobe              = 1'b0;
+                            if (now.count == SEARCH_LAST) begin
+                                next.mode         = MODE_WAIT;
+                                next.count        = '0;
+                                next.final_code   = decided;
+                                next.trim         = decided;
+                                next.search       = 1'b0;
+                                next.shift        = 1'b0;
+                                next.hold         = 1'b0;
+                                next.short_inputs = 1'b0;
+                            end else begin
+                                decided[now.bit_index - 3'd1] = 1'b1;
+                                next.final_code              = decided;
+                                next.bit_index               = now.bit_index - 3'd1;
+                                next.rst1                    = 1'b1;
+                                {next.trim, next.search}     = aldref_search_setting(decided);
+                            end
+                        end
+                    endcase
+                end
+            end
+
+            MODE_WAIT: begin
+                if (rising) begin
+                    if (now.count == WAIT_LAST) begin
+                        next.mode  = MODE_READY;
+                        next.ready = 1'b1;
+                    end else begin
+                        next.count = now.count + 5'd1;
+                    end
+                end
+            end
+
+            // Ready holds until reset
+            default: ;
+        endcase
+
+        return next;
+    endfunction
+
+    assign next_rise = advance(state, COMP, 1'b1);
+    assign next_fall = advance(state, COMP, 1'b0);
+
+    // ------------------------------------------------------------------
+    // Dual-edge state register
+    // ------------------------------------------------------------------
+    // One register for each clock edge, and the state is their XOR. Each
+    // edge writes only its own register, so every state change is a single
+    // flop toggling and the outputs do not glitch.
+    state_t state_rise, state_fall;
+
     always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
-            state  <= STATE_SETTLE;
-            count  <= '0;
-            TRIM   <= TRIM_MID;
-            SEARCH <= 1'b0;
-            HOLD   <= 1'b0;
-            SHORT  <= 1'b0;
-            RST1   <= 1'b0;
-            READY  <= 1'b0;
-        end else begin
-            case (state)
-                STATE_SETTLE: begin
-                    if (count == SETTLE_LAST) begin
-                        state <= STATE_SAMPLE;
-                        count <= '0;
-                        HOLD  <= 1'b1;
-                        RST1  <= 1'b1;
-                    end else begin
-                        count <= count + 4'd1;
-                    end
-                end
-
-                STATE_SAMPLE: begin
-                    state  <= STATE_SHORT;
-                    SHORT  <= 1'b1;
-                    SEARCH <= 1'b1;
-                end
-
-                STATE_SHORT: begin
-                    state <= STATE_SAR;
-                    count <= '0;
-                end
-
-                STATE_SAR: begin
-                    if (!count[0]) begin
-                        RST1  <= 1'b0;
-                        count <= count + 4'd1;
-                    end else if (count != SAR_LAST) begin
-                        TRIM[bit_index]        <= COMP;
-                        TRIM[bit_index - 3'd1] <= 1'b1;
-                        RST1                   <= 1'b1;
-                        count                  <= count + 4'd1;
-                    end else begin
-                        state  <= STATE_CLOSE;
-                        count  <= '0;
-                        TRIM   <= aldref_trim_map({TRIM[5:1], COMP});
-                        SEARCH <= 1'b0;
-                        HOLD   <= 1'b0;
-                        SHORT  <= 1'b0;
-                    end
-                end
-
-                STATE_CLOSE: begin
-                    state <= STATE_WAIT;
-                    count <= '0;
-                end
-
-                STATE_WAIT: begin
-                    if (count == WAIT_LAST) begin
-                        state <= STATE_READY;
-                        count <= '0;
-                        READY <= 1'b1;
-                    end else begin
-                        count <= count + 4'd1;
-                    end
-                end
-
-                // Ready holds until reset
-                default: ;
-            endcase
-        end
+        if (!RST_N)
+            state_rise <= reset_state();
+        else
+            state_rise <= next_rise ^ state_fall;
     end
 
-    // ------------------------------------------------------------------
-    // Latch strobe
-    // ------------------------------------------------------------------
-    // Clocked on the falling edge, so the latch evaluates from the middle of
-    // each decision cycle until the middle of the next one and the read on
-    // the rising edge always sees a settled decision.
     always_ff @(negedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
-            STROBE <= 1'b0;
-        end else begin
-            STROBE <= (state == STATE_SAR) && count[0];
-        end
+        if (!RST_N)
+            state_fall <= '0;
+        else
+            state_fall <= next_fall ^ state_rise;
     end
+
+    assign state = state_rise ^ state_fall;
+
+    // ------------------------------------------------------------------
+    // Outputs
+    // ------------------------------------------------------------------
+    assign TRIM   = state.trim;
+    assign SEARCH = state.search;
+    assign SHIFT  = state.shift;
+    assign HOLD   = state.hold;
+    assign SHORT  = state.short_inputs;
+    assign RST1   = state.rst1;
+    assign STROBE = state.strobe;
+    assign READY  = state.ready;
 
 endmodule

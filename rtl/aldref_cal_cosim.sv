@@ -5,15 +5,15 @@
 // vlnggen lists ports in its own order, so every signal travels in one
 // input and one output vector. Bit order, MSB first as on the d_cosim line:
 //   INPUTS  = {CLK, RST_N, COMP}
-//   OUTPUTS = {TRIM[5:0], SEARCH, HOLD, SHORT, RST1, STROBE, READY}
+//   OUTPUTS = {TRIM[5:0], SEARCH, SHIFT, HOLD, SHORT, RST1, STROBE, READY}
 
 module aldref_cal_cosim (
     input  logic [2:0]  INPUTS,
-    output logic [11:0] OUTPUTS
+    output logic [12:0] OUTPUTS
 );
 
     logic [5:0] trim;
-    logic       search, hold, short_inputs, rst1, strobe, ready;
+    logic       search, shift, hold, short_inputs, rst1, strobe, ready;
 
     aldref_cal core (
         .CLK    (INPUTS[2]),
@@ -21,6 +21,7 @@ module aldref_cal_cosim (
         .COMP   (INPUTS[0]),
         .TRIM   (trim),
         .SEARCH (search),
+        .SHIFT  (shift),
         .HOLD   (hold),
         .SHORT  (short_inputs),
         .RST1   (rst1),
@@ -33,9 +34,9 @@ module aldref_cal_cosim (
     // This is what the asynchronous reset of the flops does in silicon.
     always_comb begin
         if (INPUTS[1])
-            OUTPUTS = {trim, search, hold, short_inputs, rst1, strobe, ready};
+            OUTPUTS = {trim, search, shift, hold, short_inputs, rst1, strobe, ready};
         else
-            OUTPUTS = {6'd32, 6'b000000};
+            OUTPUTS = {6'd32, 7'b0000000};
     end
 
 endmodule

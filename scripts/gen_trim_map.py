@@ -1,33 +1,49 @@
 #!/usr/bin/env python3
 # ======================================================================
-# gen_trim_map.py  writes the SAR code to trim code table
+# gen_trim_map.py  writes the search setting of each final code
 # ======================================================================
 import argparse
 import math
-import sys
 from fractions import Fraction
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_KAPPA = "0.0020"
 STEPS = 63
+SHIFT_UNITS = 8
+
+# ---------------------------------------------------------------- search setting
+# Units of half a code step (u). A final code c corrects 2c - 63 u at the
+# nominal current. During the search the core runs at the current that the
+# uncorrected offset set, and a correction of s u found there is worth
+# s / (1 - kappa * s) u at the nominal current. Each trial therefore sets
+# the DAC to the threshold between two final codes as seen at the search
+# current, rounded once to the DAC's search grid:
+#   code c, SEARCH h, SHIFT on  ->  2c - 63 - SHIFT_UNITS - h  u
 
 
-def nearest_odd(value):
-    # Break ties away from zero so that both signs round alike.
-    odd = 2 * math.floor(abs(value) / 2) + 1
-    return odd if value >= 0 else -odd
+def search_threshold(final, kappa):
+    threshold = Fraction(2 * final - STEPS - 1)
+    return threshold / (1 + kappa * threshold)
 
 
-def applied_code(found, kappa):
-    steps_found = 2 * found - STEPS
-    steps = Fraction(steps_found) / (1 - kappa * steps_found)
-    steps = max(-STEPS, min(STEPS, nearest_odd(steps)))
-    return (steps + STEPS) // 2
+def round_half_away(value):
+    return int(math.floor(abs(value) + Fraction(1, 2))) * (1 if value >= 0 else -1)
 
 
-def trim_map(kappa):
-    return [applied_code(found, kappa) for found in range(STEPS + 1)]
+def search_setting(final, kappa):
+    steps = round_half_away(search_threshold(final, kappa))
+    low = -STEPS - SHIFT_UNITS - 1
+    high = STEPS - SHIFT_UNITS
+    steps = max(low, min(high, steps))
+    offset = steps + STEPS + SHIFT_UNITS
+    code = (offset + 1) // 2
+    half = 2 * code - offset
+    return code, half
+
+
+def search_table(kappa):
+    return [search_setting(final, kappa) for final in range(STEPS + 1)]
 
 
 def render(kappa_text, table):
@@ -37,11 +53,12 @@ def render(kappa_text, table):
         "// " + "=" * 70,
         f"// kappa = {kappa_text}, do not edit by hand",
         "",
-        "function automatic logic [5:0] aldref_trim_map(input logic [5:0] found);",
-        "    case (found)",
+        "// {code, half} that sets the DAC to the threshold below a final code",
+        "function automatic logic [6:0] aldref_search_setting(input logic [5:0] final_code);",
+        "    case (final_code)",
     ]
-    for found, code in enumerate(table):
-        lines.append(f"        6'd{found:<2} : aldref_trim_map = 6'd{code};")
+    for final, (code, half) in enumerate(table):
+        lines.append(f"        6'd{final:<2} : aldref_search_setting = {{6'd{code}, 1'b{half}}};")
     lines += [
         "    endcase",
         "endfunction",
@@ -51,9 +68,9 @@ def render(kappa_text, table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the SAR code to trim code table.")
+    parser = argparse.ArgumentParser(description="Write the search setting of each final trim code.")
     parser.add_argument("--kappa", default=DEFAULT_KAPPA,
-                        help="relative core current error per unit of 2*code-63 (default %(default)s)")
+                        help="relative core current error per u of search correction (default %(default)s)")
     parser.add_argument("--output", type=Path, default=ROOT / "rtl" / "aldref_trim_map.svh")
     parser.add_argument("--print", action="store_true", dest="show",
                         help="print the table instead of writing it")
@@ -64,14 +81,14 @@ def main(argv=None):
     except (ValueError, ZeroDivisionError):
         parser.error(f"kappa is not a number: {args.kappa!r}")
 
-    # Past this the correction changes sign at the end of the span.
+    # Past this the threshold changes sign at the end of the span.
     if abs(kappa) * STEPS >= 1:
         parser.error(f"|kappa| must stay below 1/{STEPS}")
 
-    table = trim_map(kappa)
+    table = search_table(kappa)
     if args.show:
-        for found, code in enumerate(table):
-            print(f"{found:2d} {code:2d}")
+        for final, (code, half) in enumerate(table):
+            print(f"{final:2d} {code:2d} {half}")
         return 0
 
     args.output.write_text(render(args.kappa, table))
@@ -79,4 +96,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    raise SystemExit(main())

@@ -1,28 +1,52 @@
 #!/bin/sh
 # ============================================================================
-# run.sh    Powerup at tt with a forced amplifier offset of +-10 mV
+# run.sh    Powerup with forced amplifier offsets at three corners
 # ============================================================================
-# Run from the project root after make build. The patch goes into a copy of
-# the project under build/runs/forced_offset; the sources are not touched.
+# Run from the project root after make build (make forced-offset). The patch
+# goes into a copy of the project under build/runs/forced_offset, and the
+# sources are not touched. The second pass places the total offset (forced
+# plus the corner's own, read from the 0 mV run) a quarter and three
+# quarters of a 0.38 mV step above a code threshold.
 set -eu
 
 ROOT=$(pwd)
 WORK=$ROOT/build/runs/forced_offset
 COPY=$WORK/project
 HERE=$ROOT/runs/forced_offset
+JOBS=${JOBS:-3}
+GRID="-0.012,-0.009,-0.006,-0.003,0,0.003,0.006,0.009,0.012"
+QUARTERS="0.000095 0.000285 0.006175 0.006365 -0.009025 -0.008835"
 
-rm -rf "$COPY"
+rm -rf "$COPY" "$WORK/out"
 mkdir -p "$COPY/build/cosim"
 cp -r circuits benches signoff rtl "$COPY/"
 cp build/cosim/aldref_cal_cosim.so "$COPY/build/cosim/"
 (cd "$COPY" && patch -p1 --quiet < "$HERE/forced_offset.patch")
 
-(cd "$COPY" && signoff sim signoff/aldref.toml powerup --corner tt --samples 0 -j 2 \
-    --at vos=0.01,-0.01 --out "$WORK/out") > "$WORK/sim.txt" 2>&1
+# ---------------------------------------------------------------- grid
+for corner in tt ss_cold ff_hot; do
+    (cd "$COPY" && signoff sim signoff/aldref.toml powerup --corner $corner --samples 0 -j "$JOBS" \
+        --at vos=$GRID --out "$WORK/out/grid_$corner") > "$WORK/grid_$corner.txt" 2>&1 || true
+done
 
+# ---------------------------------------------------------------- quarter steps
+for corner in tt ss_cold ff_hot; do
+    own=$(sed -n "s/^powerup $corner vos=0: .*diff_before=\([^,]*\),.*/\1/p" "$WORK/grid_$corner.txt")
+    test -n "$own" || { echo "run.sh: no 0 mV run at $corner" >&2; exit 1; }
+    list=$(python3 -c "import sys; own = float(sys.argv[1]); print(','.join(f'{float(t) - own:.7f}' for t in sys.argv[2:]))" "$own" $QUARTERS)
+    (cd "$COPY" && signoff sim signoff/aldref.toml powerup --corner $corner --samples 0 -j "$JOBS" \
+        --at vos=$list --out "$WORK/out/quarter_$corner") > "$WORK/quarter_$corner.txt" 2>&1 || true
+done
+
+# ---------------------------------------------------------------- record
 {
-    echo "# powerup at tt, schematic, forced offset vos in series with the (+) input"
-    echo "# signoff sim signoff/aldref.toml powerup --corner tt --at vos=0.01,-0.01 (patched copy)"
-    grep -v '^$' "$WORK/sim.txt"
+    echo "# powerup, schematic, forced offset vos in series with the amplifier's (+) input"
+    echo "# commit $(git -C "$ROOT" rev-parse --short HEAD)$(git -C "$ROOT" diff --quiet || echo ' with uncommitted changes'), $(ngspice -v | sed -n 's/.*\(ngspice-[0-9]*\).*/\1/p' | head -1), $(signoff --version 2>/dev/null | head -1), ihp-sg13g2 0.3.0"
+    echo "# command: sh runs/forced_offset/run.sh (make forced-offset)"
+    for corner in tt ss_cold ff_hot; do
+        grep -h "^powerup $corner" "$WORK/grid_$corner.txt" "$WORK/quarter_$corner.txt" || echo "powerup $corner: no runs"
+    done
+    echo
+    python3 "$HERE/table.py" "$WORK"
 } > "$HERE/result.txt"
 cat "$HERE/result.txt"
