@@ -19,7 +19,7 @@ FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
 # tuning such as -march=native reaches the model.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all build trim-map typ corners mismatch test clean
+.PHONY: all build trim-map typ corners mismatch forced-offset test clean
 
 all: build
 
@@ -68,6 +68,10 @@ corners: build
 mismatch: build
 	$(SIGNOFF) sim $(CONFIG) powerup --samples 30; status=$$?; \
 	$(PYTHON) scripts/samples.py build/signoff/aldref.sim.powerup/spec/powerup; exit $$status
+
+# Forced offsets from -12 to +12 mV at three corners, about 45 powerup runs.
+forced-offset: build
+	sh runs/forced_offset/run.sh
 
 # ----------------------------------------------------------------------
 # Tests, as CI runs them

@@ -16,6 +16,7 @@ HERE=$ROOT/runs/forced_offset
 JOBS=${JOBS:-3}
 GRID="-0.012,-0.009,-0.006,-0.003,0,0.003,0.006,0.009,0.012"
 QUARTERS="0.000095 0.000285 0.006175 0.006365 -0.009025 -0.008835"
+COMMIT="$(git rev-parse --short HEAD)$(git diff --quiet -- circuits benches rtl signoff || echo ' with uncommitted changes')"
 
 rm -rf "$COPY" "$WORK/out"
 mkdir -p "$COPY/build/cosim"
@@ -41,7 +42,7 @@ done
 # ---------------------------------------------------------------- record
 {
     echo "# powerup, schematic, forced offset vos in series with the amplifier's (+) input"
-    echo "# commit $(git -C "$ROOT" rev-parse --short HEAD)$(git -C "$ROOT" diff --quiet || echo ' with uncommitted changes'), $(ngspice -v | sed -n 's/.*\(ngspice-[0-9]*\).*/\1/p' | head -1), $(signoff --version 2>/dev/null | head -1), ihp-sg13g2 0.3.0"
+    echo "# commit $COMMIT, $(ngspice -v | sed -n 's/.*\(ngspice-[0-9]*\).*/\1/p' | head -1), $(signoff --version 2>/dev/null | head -1), ihp-sg13g2 0.3.0"
     echo "# command: sh runs/forced_offset/run.sh (make forced-offset)"
     for corner in tt ss_cold ff_hot; do
         grep -h "^powerup $corner" "$WORK/grid_$corner.txt" "$WORK/quarter_$corner.txt" || echo "powerup $corner: no runs"
