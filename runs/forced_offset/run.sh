@@ -18,7 +18,11 @@ GRID="-0.012,-0.009,-0.006,-0.003,0,0.003,0.006,0.009,0.012"
 QUARTERS="0.000095 0.000285 0.006175 0.006365 -0.009025 -0.008835"
 COMMIT="$(git rev-parse --short HEAD)$(git diff --quiet -- circuits benches rtl signoff || echo ' with uncommitted changes')"
 
-rm -rf "$COPY" "$WORK/out"
+# GRID_DONE=1 keeps the grid pass of an earlier run of the same commit.
+if [ "${GRID_DONE:-0}" != 1 ]; then
+    rm -rf "$WORK"
+fi
+rm -rf "$COPY"
 mkdir -p "$COPY/build/cosim"
 cp -r circuits benches signoff rtl "$COPY/"
 cp build/cosim/aldref_cal_cosim.so "$COPY/build/cosim/"
@@ -26,13 +30,14 @@ cp build/cosim/aldref_cal_cosim.so "$COPY/build/cosim/"
 
 # ---------------------------------------------------------------- grid
 for corner in tt ss_cold ff_hot; do
+    [ "${GRID_DONE:-0}" = 1 ] && break
     (cd "$COPY" && signoff sim signoff/aldref.toml powerup --corner $corner --samples 0 -j "$JOBS" \
         --at vos=$GRID --out "$WORK/out/grid_$corner") > "$WORK/grid_$corner.txt" 2>&1 || true
 done
 
 # ---------------------------------------------------------------- quarter steps
 for corner in tt ss_cold ff_hot; do
-    own=$(sed -n "s/^powerup $corner vos=0: .*diff_before=\([^,]*\),.*/\1/p" "$WORK/grid_$corner.txt")
+    own=$(sed -n "s/^powerup $corner vos=0\.*0*: .*diff_before=\([^,]*\),.*/\1/p" "$WORK/grid_$corner.txt" | head -1)
     test -n "$own" || { echo "run.sh: no 0 mV run at $corner" >&2; exit 1; }
     list=$(python3 -c "import sys; own = float(sys.argv[1]); print(','.join(f'{float(t) - own:.7f}' for t in sys.argv[2:]))" "$own" $QUARTERS)
     (cd "$COPY" && signoff sim signoff/aldref.toml powerup --corner $corner --samples 0 -j "$JOBS" \
