@@ -83,6 +83,23 @@ test: build
 	exit $$status
 
 # ----------------------------------------------------------------------
+# Layout rules
+# ----------------------------------------------------------------------
+# These need the klayout module, which $(PYTHON_EXE) has and python3 in CI
+# may not, so the tests are named klayout_*.py and stay out of make test.
+PYTHON_EXE  ?= python3
+GDS         ?= $(BUILD)/gds/aldref_amp.gds
+CELL        ?= aldref_amp
+
+.PHONY: test-rules check-rules
+
+test-rules:
+	$(PYTHON_EXE) -m unittest discover -s tests -p 'klayout_*.py' -v
+
+check-rules:
+	$(PYTHON_EXE) $(ROOT)/layout/check_rules.py $(GDS) $(CELL)
+
+# ----------------------------------------------------------------------
 # Trim code map
 # ----------------------------------------------------------------------
 # make trim-map KAPPA=0.0020 rewrites rtl/aldref_trim_map.svh.
