@@ -83,12 +83,13 @@ class Drawing:
         index = self.layout.layer(LAYERS[layer][0], LABEL_PURPOSE)
         self.top.shapes(index).insert(pya.Text(text, pya.Trans(nm(x), nm(y))))
 
-    def via(self, x, y, lower, upper):
-        """A stack of cuts from one metal to another, with pads on each."""
+    def via(self, x, y, lower, upper, pads=None):
+        """A stack of cuts from one metal to another, with pads on each metal named."""
         first, last = METALS.index(lower), METALS.index(upper)
         for level in range(first, last + 1):
-            half = VIA_PAD / 2
-            self.rect(METALS[level], x - half, y - half, x + half, y + half)
+            if pads is None or METALS[level] in pads:
+                half = VIA_PAD / 2
+                self.rect(METALS[level], x - half, y - half, x + half, y + half)
         for level in range(first, last):
             half = VIA / 2
             self.rect(CUTS[level], x - half, y - half, x + half, y + half)
@@ -168,12 +169,12 @@ class Channel:
 
     def join(self, net, y):
         self.taps.setdefault(net, []).append(y)
-        self.drawing.via(self.x(net), y, "Metal2", "Metal3")
+        self.drawing.via(self.x(net), y, "Metal2", "Metal3", pads=())
 
     def draw(self, ports):
         for net, ys in self.taps.items():
             x = self.x(net)
-            self.drawing.vwire("Metal3", x, min(ys), max(ys))
+            self.drawing.vwire("Metal3", x, min(ys) - 0.2, max(ys) + 0.2)
             name = ports.get(net)
             if name:
                 self.drawing.label("Metal3", name, x, min(ys))
@@ -229,16 +230,16 @@ class Row:
             track = self.track_y(net)
             if how == "m1":
                 d.rect("Metal1", x - 0.08, track, x + 0.08, y)
-                d.via(x, track, "Metal1", "Metal2")
+                d.via(x, track, "Metal1", "Metal2", pads=("Metal1",))
             else:
                 d.via(x, y, "Metal1", "Metal3")
                 d.vwire("Metal3", x, y, track)
-                d.via(x, track, "Metal2", "Metal3")
+                d.via(x, track, "Metal2", "Metal3", pads=())
         left = min(x for x, *_ in self.pins)
         for net in self.below + self.above:
             ys = [self.track_y(net)]
             users = [x for x, _, name, _ in self.pins if name == net]
-            start = min(users) if users else left
+            start = min(users) if users and net != self.supply else left
             d.hwire("Metal2", start, self.channel.x(net), ys[0])
             self.channel.join(net, ys[0])
         self.left = left
@@ -254,9 +255,11 @@ class Row:
         y = track - 0.5
         d.pcell("ptap1" if self.kind == "nmos" else "ntap1", left, y - 0.5, w=f"{width:.2f}u", l="1u")
         d.rect("Metal1", left + 0.16, y - 0.47, left + width - 0.16, track + 0.2)
+        taken = [x for x, _, net, how in self.pins if net == self.supply and how == "m1"]
         x = left + 0.5
         while x < left + width - 0.5:
-            d.via(x, track, "Metal1", "Metal2")
+            if all(abs(x - other) > 0.5 for other in taken):
+                d.via(x, track, "Metal1", "Metal2", pads=())
             x += 2.0
         self.bottom = y - 0.5 - 0.3
 
@@ -404,7 +407,7 @@ def build():
     pair_top = row.top + 1.0
     guard_ring(d, -0.5, pair_bottom, RING_RIGHT, pair_top)
     for row in pair_rows:
-        d.via(RING_RIGHT - 0.3, row.track_y("VSS"), "Metal1", "Metal2")
+        d.via(RING_RIGHT - 0.3, row.track_y("VSS"), "Metal1", "Metal2", pads=())
 
     # ------------------------------------------------------------ load, stage 2, sink reference
     nwell_bottom = pair_top + 2.0
