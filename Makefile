@@ -19,7 +19,7 @@ FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
 # tuning such as -march=native reaches the model.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all build trim-map typ corners mismatch forced-offset test clean
+.PHONY: all build trim-map typ corners mismatch forced-offset test layout clean
 
 all: build
 
@@ -92,6 +92,17 @@ test: build
 # make trim-map KAPPA=0.0020 rewrites rtl/aldref_trim_map.svh.
 trim-map:
 	$(PYTHON) $(ROOT)/scripts/gen_trim_map.py $(if $(KAPPA),--kappa=$(KAPPA))
+
+# ----------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) GDS=$(BUILD)/gds/aldref_amp.gds PNG=$(ROOT)/doc/aldref_amp_layout.png \
+	    $(KLAYOUT) -zz -r $(ROOT)/layout/aldref_amp.py
 
 clean:
 	rm -rf $(COSIM)

@@ -2,7 +2,6 @@
 # aldref_amp.py  drawn error amplifier with its trim DAC
 # ======================================================================
 import os
-import sys
 
 import pya
 
@@ -57,8 +56,8 @@ class Box:
 
 
 class Device:
-    def __init__(self, strips, gates, active, cell):
-        self.strips, self.gates, self.active, self.cell = strips, gates, active, cell
+    def __init__(self, strips, gates, active):
+        self.strips, self.gates, self.active = strips, gates, active
 
 
 class Drawing:
@@ -126,22 +125,17 @@ class Drawing:
         gates = self.boxes(cell, "GatPoly", x, y)
         active = self.boxes(cell, "Activ", x, y)
         outline = Box(min(b.left for b in active), min(b.bottom for b in active), max(b.right for b in active), max(b.top for b in active))
-        return Device(strips, gates, outline, cell)
+        return Device(strips, gates, outline)
 
 
 # ---------------------------------------------------------------- device wiring
-def gate_bar(drawing, device, side="top", fingers=None):
-    """Poly bar across the chosen gate fingers, contacted, with a Metal1 bar over it."""
-    gates = device.gates if fingers is None else [device.gates[i] for i in fingers]
+def gate_bar(drawing, device):
+    """Poly bar across every gate finger above the active, contacted, with a Metal1 bar over it."""
+    gates = device.gates
     left, right = gates[0].left, gates[-1].right
-    if side == "top":
-        edge = device.active.top
-        poly = drawing.rect("GatPoly", left, edge + 0.12, right, edge + 0.47)
-        cont_bottom = edge + 0.24
-    else:
-        edge = device.active.bottom
-        poly = drawing.rect("GatPoly", left, edge - 0.47, right, edge - 0.12)
-        cont_bottom = edge - 0.40
+    edge = device.active.top
+    poly = drawing.rect("GatPoly", left, edge + 0.12, right, edge + 0.47)
+    cont_bottom = edge + 0.24
     for gate in gates:
         for column in range(max(1, int((gate.right - gate.left - 0.14) // 0.36))):
             x = gate.left + 0.07 + column * 0.36
@@ -187,7 +181,7 @@ class Row:
         self.drawing, self.channel, self.x, self.y, self.kind = drawing, channel, x, y, kind
         self.below, self.above = list(below), list(above)
         self.pins, self.height = [], 0.0
-        self.supply = "VSS" if kind == "nmos" else "VDD"
+        self.supply = "VDD" if kind == "pmos" else "VSS"
         if self.supply not in self.below:
             self.below.append(self.supply)
 
@@ -242,8 +236,6 @@ class Row:
             start = min(users) if users and net != self.supply else left
             d.hwire("Metal2", start, self.channel.x(net), ys[0])
             self.channel.join(net, ys[0])
-        self.left = left
-        self.bottom = self.track_y(self.below[-1]) - 0.3
         if tap:
             self.tap(left, tap_right or self.channel.left - 1.0)
         return self
@@ -253,7 +245,7 @@ class Row:
         d, track = self.drawing, self.track_y(self.supply)
         width = round((right - left) / 0.01) * 0.01
         y = track - 0.5
-        d.pcell("ptap1" if self.kind == "nmos" else "ntap1", left, y - 0.5, w=f"{width:.2f}u", l="1u")
+        d.pcell("ntap1" if self.kind == "pmos" else "ptap1", left, y - 0.5, w=f"{width:.2f}u", l="1u")
         d.rect("Metal1", left + 0.16, y - 0.47, left + width - 0.16, track + 0.2)
         taken = [x for x, _, net, how in self.pins if net == self.supply and how == "m1"]
         x = left + 0.5
@@ -261,7 +253,6 @@ class Row:
             if all(abs(x - other) > 0.5 for other in taken):
                 d.via(x, track, "Metal1", "Metal2", pads=())
             x += 2.0
-        self.bottom = y - 0.5 - 0.3
 
 
 # ---------------------------------------------------------------- trim DAC array
@@ -300,7 +291,6 @@ ROW_GAP = 2.0
 def build():
     d = Drawing("aldref_amp")
     channel = Channel(d, CHANNEL_X)
-    y = 0.0
     rows = []
 
     def next_row(kind, below, above=(), x=0.0, lift=0.0):
@@ -316,17 +306,14 @@ def build():
         return row
 
     # ------------------------------------------------------------ R_D
-    row = next_row("nmos", ["NRD_END", "VDD"])
-    row.kind = "res"
-    heads = [row.resistor("0.5u", "75u", None, None)]
-    for _ in range(8):
-        heads.append(row.resistor("0.5u", "75u", None, None))
-    heads.append(row.resistor("0.5u", "75u", None, None))
+    # R_D is drawn as eight 75 um strips in series, which LVS merges into the
+    # schematic's four 150 um resistors.
+    row = next_row("res", ["NSRS", "VDD"])
+    heads = [row.resistor("0.5u", "75u", None, None) for _ in range(10)]
     dummy_first, dummy_last = heads[0], heads[-1]
     segments = heads[1:-1]
     row.pin(segments[0][0].xc, segments[0][0].top, "VDD", "m1")
     row.pin(segments[-1][0].xc, segments[-1][0].top, "NSRS", "m1")
-    row.below[0] = "NSRS"
     for index in range(7):
         end = 1 if index % 2 == 0 else 0
         a, b = segments[index][end], segments[index + 1][end]
@@ -368,8 +355,7 @@ def build():
     close(row)
 
     # ------------------------------------------------------------ R_S and R_Z
-    row = next_row("nmos", ["S1", "S2", "TAIL", "X", "NZ", "RS1_MID"])
-    row.kind = "res"
+    row = next_row("res", ["S1", "S2", "TAIL", "X", "NZ"])
     dummy_a = row.resistor("1u", "38.25u", "VSS", None)
     r1a = row.resistor("1u", "38.25u", "S1", None)
     r2a = row.resistor("1u", "38.25u", "TAIL", None)
@@ -386,7 +372,6 @@ def build():
         d.via(head.xc, head.yc, "Metal1", "Metal2")
         d.vwire("Metal2", head.xc, head.yc, join)
     d.hwire("Metal2", r1a[1].xc, r1b[1].xc, join)
-    row.below.remove("RS1_MID")
     close(row, tap=False)
     row.top = join + 1.0
 
@@ -516,12 +501,35 @@ def capacitor(d, channel, x, y, size, top_net, bottom_net, lead):
     channel.taps.setdefault(top_net, []).append(yt)
 
 
+def picture(gds, png):
+    """A plain view of the whole cell for the documents."""
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.clear_layers()
+    for layer, color in (("NWell", 0xd0d0ff), ("Activ", 0x00c000), ("GatPoly", 0xe00000), ("Metal1", 0x4060ff),
+                         ("Metal2", 0xa0a0a0), ("Metal3", 0xff8000), ("Metal5", 0xc0a000), ("TopMetal1", 0x806040)):
+        properties = pya.LayerPropertiesNode()
+        properties.source = "%d/%d@1" % LAYERS[layer]
+        properties.fill_color = properties.frame_color = color
+        properties.dither_pattern = 0 if layer in ("NWell", "Activ", "GatPoly", "Metal1") else 5
+        view.insert_layer(view.end_layers(), properties)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 700, 900)
+
+
 def main():
     target = os.environ.get("GDS", "build/gds/aldref_amp.gds")
     os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
     d = build()
     d.layout.write(target)
     print(f"wrote {target}")
+    if os.environ.get("PNG"):
+        picture(target, os.environ["PNG"])
+        print(f"wrote {os.environ['PNG']}")
 
 
 if __name__ == "__main__":
