@@ -293,8 +293,8 @@ def build():
     channel = Channel(d, CHANNEL_X)
     rows = []
 
-    def next_row(kind, below, above=(), x=0.0, lift=0.0):
-        top = max((row.top for row in rows), default=-ROW_GAP)
+    def next_row(kind, below, above=(), x=0.0, lift=0.0, floor=None):
+        top = max((row.top for row in rows), default=-ROW_GAP) if floor is None else floor
         row = Row(d, channel, x, 0.0, kind, below, above)
         row.y = top + ROW_GAP + 1.5 + len(row.below) * PITCH + lift
         rows.append(row)
@@ -322,37 +322,40 @@ def build():
         d.rect("Metal1", low.xc - 0.08, low.bottom, low.xc + 0.08, high.top)
         row.pin(low.xc, low.top, "VSS", "m1")
     close(row, tap=False)
+    resistor_row = rows.pop()
+    beside = heads[-1][0].right + 2.0
 
     # ------------------------------------------------------------ bias and sink, bottoms
-    row = next_row("nmos", ["NBM", "NTM", "NFM", "IBIAS", "NSDM", "N7M", "NSR"])
+    row = next_row("nmos", ["NBM", "NTM", "IBIAS"], x=beside, floor=resistor_row.y - 2.0)
     row.mos("10u", "4u", 10, ("NBM", "IBIAS", "VSS"))
     row.mos("10u", "4u", 10, ("NBM", "IBIAS", "VSS"))
     row.mos("11u", "4u", 11, ("NTM", "IBIAS", "VSS"))
-    row.mos("3u", "4u", 3, ("NFM", "IBIAS", "VSS"))
     close(row)
-    row = next_row("nmos", ["N7M", "NSR", "NSDM"])
+    row = next_row("nmos", ["N7M", "NSR", "NSDM"], x=beside)
     for _ in range(3):
         row.mos("10u", "4u", 10, ("N7M", "NSR", "VSS"))
     close(row)
-    row = next_row("nmos", ["N7M", "NSR", "NSDM", "SINKOFF"])
+    row = next_row("nmos", ["N7M", "NSR", "NSDM", "SINKOFF", "NFM", "IBIAS"], x=beside)
+    row.mos("3u", "4u", 3, ("NFM", "IBIAS", "VSS"))
     row.mos("10u", "4u", 10, ("N7M", "NSR", "VSS"))
     row.mos("4u", "4u", 4, ("NSDM", "NSR", "VSS"))
     row.mos("0.6u", "0.13u", 1, ("NSR", "SINKOFF", "VSS"))
     close(row)
 
     # ------------------------------------------------------------ bias and sink, tops
-    row = next_row("nmos", ["IBIAS", "NBM", "TAIL", "NTM", "IDAC", "NFM"])
+    row = next_row("nmos", ["IBIAS", "NBM", "TAIL", "NTM", "IDAC", "NFM"], x=beside)
     row.mos("160u", "1u", 20, ("IBIAS", "IBIAS", "NBM"))
     row.mos("88u", "1u", 11, ("TAIL", "IBIAS", "NTM"))
     row.mos("24u", "1u", 3, ("IDAC", "IBIAS", "NFM"))
     close(row)
-    row = next_row("nmos", ["VOUT", "NSR", "N7M", "NSDM"])
+    row = next_row("nmos", ["VOUT", "NSR", "N7M", "NSDM"], x=beside)
     row.mos("160u", "1u", 20, ("VOUT", "NSR", "N7M"))
     row.mos("32u", "1u", 4, ("NSR", "NSR", "NSDM"))
     close(row)
-    row = next_row("nmos", ["VOUT", "NSR", "N7M"])
+    row = next_row("nmos", ["VOUT", "NSR", "N7M"], x=beside)
     row.mos("160u", "1u", 20, ("VOUT", "NSR", "N7M"))
     close(row)
+    rows.append(resistor_row)
 
     # ------------------------------------------------------------ R_S and R_Z
     row = next_row("res", ["S1", "S2", "TAIL", "X", "NZ"])
@@ -404,7 +407,6 @@ def build():
     row.mos("6u", "2u", 1, ("NSR", "VG", "NSRS"))
     close(row)
     d.rect("NWell", -0.5, nwell_bottom, CHANNEL_X - 1.0, row.top)
-    nmos_well_gap = row.top + 1.0
 
     # ------------------------------------------------------------ DAC steering and complements
     row = next_row("nmos", ["S1", "S2", "TAIL", "D0", "D1", "D2", "D3", "D4", "D5", "DS", "DH",
