@@ -179,6 +179,7 @@ class Row:
 
     def __init__(self, drawing, channel, x, y, kind, below, above=()):
         self.drawing, self.channel, self.x, self.y, self.kind = drawing, channel, x, y, kind
+        self.start = x
         self.below, self.above = list(below), list(above)
         self.pins, self.height = [], 0.0
         self.supply = "VDD" if kind == "pmos" else "VSS"
@@ -284,18 +285,22 @@ def dac_map():
 PORTS = ["VDD", "VSS", "VG", "INP", "INN", "IBIAS", "N1", "ND", "X", "VOUT",
          "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5", "SEARCH", "SHIFT", "HOLD", "SINKOFF"]
 CHANNEL_X = 172.0
+ROW_RIGHT = 167.0
 RING_RIGHT = 170.0
 ROW_GAP = 2.0
 
 
-def build():
+def build(widths=None):
     d = Drawing("aldref_amp")
     channel = Channel(d, CHANNEL_X)
-    rows = []
+    rows, placed = [], []
 
-    def next_row(kind, below, above=(), x=0.0, lift=0.0, floor=None):
+    def next_row(kind, below, above=(), x=0.0, lift=0.0, floor=None, flush=True):
         top = max((row.top for row in rows), default=-ROW_GAP) if floor is None else floor
+        if widths and flush:
+            x = max(x, ROW_RIGHT - widths[len(placed)])
         row = Row(d, channel, x, 0.0, kind, below, above)
+        placed.append(row)
         row.y = top + ROW_GAP + 1.5 + len(row.below) * PITCH + lift
         rows.append(row)
         return row
@@ -308,7 +313,7 @@ def build():
     # ------------------------------------------------------------ R_D
     # R_D is drawn as eight 75 um strips in series, which LVS merges into the
     # schematic's four 150 um resistors.
-    row = next_row("res", ["NSRS", "VDD"])
+    row = next_row("res", ["NSRS", "VDD"], flush=False)
     heads = [row.resistor("0.5u", "75u", None, None) for _ in range(10)]
     dummy_first, dummy_last = heads[0], heads[-1]
     segments = heads[1:-1]
@@ -459,7 +464,7 @@ def build():
     names = {net: net for net in PORTS}
     names["UG"] = "xdac/UG"
     channel.draw(names)
-    return d
+    return d, [row.x - row.start for row in placed]
 
 
 def guard_ring(d, left, bottom, right, top, width=0.6):
@@ -526,7 +531,10 @@ def picture(gds, png):
 def main():
     target = os.environ.get("GDS", "build/gds/aldref_amp.gds")
     os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
-    d = build()
+    # Rows are drawn twice, the second time flush with the channel, to keep
+    # their tracks short.
+    d, widths = build()
+    d, _ = build(widths)
     d.layout.write(target)
     print(f"wrote {target}")
     if os.environ.get("PNG"):
