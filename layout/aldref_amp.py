@@ -398,7 +398,7 @@ def build(widths=None):
     close(row, tap_right=RING_RIGHT - 1.5)
     pair_rows.append(row)
     pair_top = row.top + 1.0
-    guard_ring(d, -0.5, pair_bottom, RING_RIGHT, pair_top)
+    guard_ring(d, min(row.start for row in pair_rows) - 2.5, pair_bottom, RING_RIGHT, pair_top)
     for row in pair_rows:
         d.via(RING_RIGHT - 0.3, row.track_y("VSS"), "Metal1", "Metal2", pads=())
 
@@ -411,7 +411,7 @@ def build(widths=None):
     row.mos("40u", "1u", 10, ("VOUT", "X", "VDD"))
     row.mos("6u", "2u", 1, ("NSR", "VG", "NSRS"))
     close(row)
-    d.rect("NWell", -0.5, nwell_bottom, CHANNEL_X - 1.0, row.top)
+    d.rect("NWell", row.start - 1.0, nwell_bottom, CHANNEL_X - 1.0, row.top)
 
     # ------------------------------------------------------------ DAC steering and complements
     row = next_row("nmos", ["S1", "S2", "TAIL", "D0", "D1", "D2", "D3", "D4", "D5", "DS", "DH",
@@ -430,6 +430,7 @@ def build(widths=None):
     close(row)
 
     well = max(r.top for r in rows) + 2.0
+    first_pmos = len(rows)
     row = next_row("pmos", ["TRIM0B", "TRIM1B", "TRIM2B", "TRIM3B", "TRIM4B", "TRIM5B", "SEARCHB", "SHIFTB", "IDAC", "UG"],
                    ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5", "SEARCH", "SHIFT", "HOLD"], lift=2.0)
     for bit in range(6):
@@ -453,7 +454,9 @@ def build(widths=None):
             else:
                 row.mos("1u", "10u", 1, (net, "UG", "VDD"))
         close(row)
-    d.rect("NWell", -0.5, well, CHANNEL_X - 1.0, max(r.top for r in rows))
+    switches = rows[first_pmos]
+    d.rect("NWell", switches.start - 1.0, well, CHANNEL_X - 1.0, switches.top + 1.5)
+    d.rect("NWell", min(r.start for r in rows[first_pmos + 1:]) - 1.0, switches.top + 1.0, CHANNEL_X - 1.0, max(r.top for r in rows))
 
     # ------------------------------------------------------------ capacitors
     top = max(r.top for r in rows) + 6.0
