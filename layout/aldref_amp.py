@@ -363,6 +363,8 @@ def build(widths=None):
     rows.append(resistor_row)
 
     # ------------------------------------------------------------ R_S and R_Z
+    # Each R_S is two 38.25 um halves in series, placed R1 R2 R2 R1 so that
+    # both share one centroid.
     row = next_row("res", ["S1", "S2", "TAIL", "X", "NZ"])
     dummy_a = row.resistor("1u", "38.25u", "VSS", None)
     r1a = row.resistor("1u", "38.25u", "S1", None)
@@ -403,6 +405,8 @@ def build(widths=None):
         d.via(RING_RIGHT - 0.3, row.track_y("VSS"), "Metal1", "Metal2", pads=())
 
     # ------------------------------------------------------------ load, stage 2, sink reference
+    # xm3 and xm4 are each drawn as two 2 um halves, which LVS merges, to give
+    # the load a common centroid.
     nwell_bottom = pair_top + 2.0
     row = next_row("pmos", ["ND", "N1", "X", "VOUT", "NSR", "NSRS", "VG"], lift=2.0)
     for name in ["DUMMY", "A", "B", "B", "A", "DUMMY"]:
