@@ -19,7 +19,7 @@ FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
 # tuning such as -march=native reaches the model.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all build trim-map typ corners mismatch forced-offset test layout clean
+.PHONY: all build trim-map typ corners mismatch mismatch-corners forced-offset test layout clean
 
 all: build
 
@@ -65,9 +65,17 @@ typ: build
 corners: build
 	$(SIGNOFF) sim $(CONFIG) powerup --corner tt,ss_cold,ff_hot --samples 0
 
-mismatch: build
-	$(SIGNOFF) sim $(CONFIG) powerup --samples 30; status=$$?; \
-	$(PYTHON) scripts/samples.py build/signoff/aldref.sim.powerup/spec/powerup; exit $$status
+# make mismatch CORNER=ss_cold runs the 30 fixed-seed samples at one corner.
+CORNER      ?= tt
+JOBS        ?= 8
+
+mismatch: build layout
+	$(SIGNOFF) sim $(CONFIG) powerup --corner $(CORNER) --samples 30 -j $(JOBS) \
+	    --out build/signoff/aldref.sim.powerup.$(CORNER); status=$$?; \
+	$(PYTHON) scripts/samples.py --sigma build/signoff/aldref.sim.powerup.$(CORNER)/spec/powerup; exit $$status
+
+mismatch-corners: build layout
+	sh runs/mismatch/run.sh
 
 # Forced offsets from -12 to +12 mV at three corners, about 45 powerup runs.
 forced-offset: build
@@ -76,8 +84,10 @@ forced-offset: build
 # ----------------------------------------------------------------------
 # Tests, as CI runs them
 # ----------------------------------------------------------------------
-test: build
+test: build layout
 	$(PYTHON) -m unittest discover -s tests -v
+	$(MAKE) test-rules
+	$(MAKE) check-rules
 	@echo "---------------------------------------- signoff/pending"
 	@cat signoff/pending
 	@status=0; \

@@ -43,7 +43,7 @@ cready  ready 0     20f
 * The probe's own gate current adds about an eighth to the drift of UG.
 * It runs from a copy of VDD, so the supply current leaves it out.
 ehold   vhs  0  vdd  0  1
-xhold   hd   xtop.xamp.xdac.ug  vhs  vhs  sg13_lv_pmos  w=1u  l=10u  m=8
+xhold   hd   xtop.xamp.xdac_ug  vhs  vhs  sg13_lv_pmos  w=1u  l=10u  m=8
 vhold   hd   0  dc 0.35
 
 .control

@@ -12,7 +12,7 @@ vsup   vsrc  0    pwl(0 0 10u {vdd})
 rsup   vsrc  vdd  1
 
 xtop   vdd 0 vref ready comp t0 t1 t2 t3 t4 t5
-+      search hold short rst1 strobe ready_fsm  aldref_static
++      search shift hold short rst1 strobe ready_fsm  aldref_static
 
 * ---------------------------------------------------------------- code
 vcode  code  0  dc 0
@@ -32,6 +32,7 @@ rt5    s5  t5  1k
 * loop closed, rounding unit on for the search
 vse    sse  0  dc {vdd}
 rse    sse  search  1k
+vsf    shift  0  dc 0
 vho    hold   0  dc 0
 vsh    short  0  dc 0
 vr1    rst1   0  dc 0

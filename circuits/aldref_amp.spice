@@ -62,8 +62,10 @@ xm3    ND     ND     VDD  VDD  sg13_lv_pmos  w=4u  l=1u
 xm4    N1     ND     VDD  VDD  sg13_lv_pmos  w=4u  l=1u
 
 * ---------------------------------------------------------------- trim DAC
+* XDAC_UG is the held unit gate under the name that the extracted layout
+* gives it, so a bench probes one name on the schematic and the layout.
 xdac   VDD VSS IDAC S1 S2 TAIL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH
-+      SHIFT HOLD  aldref_trimdac
++      SHIFT HOLD XDAC_UG  aldref_trimdac
 
 * ---------------------------------------------------------------- second stage
 * ten load units at ten times the load current, so X sits at ND at balance,
@@ -73,16 +75,5 @@ xm6    VOUT   X      VDD  VDD  sg13_lv_pmos  w=4u  l=1u  m=10
 * Miller network, X to VOUT
 xrz    X      NZ     VSS  rppd      w=1u   l=38u      ; 10 kohm
 xcc    NZ     VOUT   cap_cmim       w=75u  l=75u      ; 8.4 pF
-
-* ---------------------------------------------------------------- estimated wire loads
-cwnd    ND     VSS  10f
-cwn1    N1     VSS  10f
-cwx     X      VSS  10f
-cwvout  VOUT   VSS  20f
-cws1    S1     VSS  10f
-cws2    S2     VSS  10f
-cwtail  TAIL   VSS  5f
-cwbias  IBIAS  VSS  15f
-cwidac  IDAC   VSS  10f
 
 .ends aldref_amp

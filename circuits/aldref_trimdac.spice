@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt aldref_trimdac VDD VSS IREF S1 S2 TAIL
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH SHIFT HOLD
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH SHIFT HOLD UG
 
 * A set bit sources its current into S2 and a clear bit into S1, so code c
 * puts c units on S2 and 63 - c units on S1. The search unit joins the
@@ -80,11 +80,5 @@ xins   SEARCHB  SEARCH  VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 xips   SEARCHB  SEARCH  VDD  VDD  sg13_lv_pmos  w=0.7u  l=0.13u
 xinh   SHIFTB   SHIFT   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 xiph   SHIFTB   SHIFT   VDD  VDD  sg13_lv_pmos  w=0.7u  l=0.13u
-
-* ---------------------------------------------------------------- estimated wire loads
-cwiref  IREF  VSS  15f
-cwug    UG    VSS  15f
-cwd5    D5    VSS  5f
-cwd4    D4    VSS  3f
 
 .ends aldref_trimdac

@@ -19,8 +19,10 @@ def figures(log):
 
 
 def main(argv):
+    summary = "--sigma" in argv[1:]
+    argv = [arg for arg in argv if arg != "--sigma"]
     if len(argv) != 2:
-        print("usage: samples.py RUN_FOLDER", file=sys.stderr)
+        print("usage: samples.py [--sigma] RUN_FOLDER", file=sys.stderr)
         return 2
     logs = sorted(Path(argv[1]).glob("*sample*/run.log"), key=lambda path: int(re.findall(r"\d+", path.parent.name)[-1]))
     if not logs:
@@ -34,6 +36,16 @@ def main(argv):
         print(f"{log.parent.name:28s} " + " ".join(f"{found.get(name, 'none'):>17s}" for name in FIGURES))
     if missing:
         print(f"samples: {missing} runs printed no value for some figure", file=sys.stderr)
+    if summary:
+        rows = [figures(log) for log in logs]
+        vref = [float(row["vref_mv"]) for row in rows if "vref_mv" in row]
+        after = [float(row["offset_after_mv"]) for row in rows if "offset_after_mv" in row]
+        if len(vref) > 1:
+            mean = sum(vref) / len(vref)
+            sigma = (sum((value - mean) ** 2 for value in vref) / (len(vref) - 1)) ** 0.5
+            print(f"vref mean {mean:.3f} mV, sigma {sigma:.3f} mV over {len(vref)} samples")
+        if after:
+            print(f"offset after calibration at most {max(after):.4f} mV over {len(after)} samples")
     return 1 if missing else 0
 
 
