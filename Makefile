@@ -19,7 +19,7 @@ FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
 # tuning such as -march=native reaches the model.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all build trim-map typ corners mismatch mismatch-corners forced-offset test layout clean
+.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings forced-offset test layout clean
 
 all: build
 
@@ -76,6 +76,9 @@ mismatch: build layout
 
 mismatch-corners: build layout
 	sh runs/mismatch/run.sh
+
+crossings: build layout
+	sh runs/crossings/run.sh
 
 # Forced offsets from -12 to +12 mV at three corners, about 45 powerup runs.
 forced-offset: build
