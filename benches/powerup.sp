@@ -49,11 +49,14 @@ vhold   hd   0  dc 0.35
 .control
 save v(vref) v(ready) v(xtop.a) v(xtop.b) v(xtop.vg) i(vsup) i(vhold)
 +    v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vdd)
-tran 5n 50u
+* The ramp starts from 0 V, so the transient starts from the zero state
+* rather than an operating point. At ss_cold that operating point failed in
+* some mismatch samples with a singular matrix at an rppd node.
+tran 5n 50u uic
 
 * FSM edges of the sample (HOLD rises) and of the last decision (HOLD falls)
-let tsample = 18.5u
-let tclose = 28u
+let tsample = 20.5u
+let tclose = 30u
 
 * ---------------------------------------------------------------- READY
 let half = v(vdd)[length(v(vdd))-1] / 2

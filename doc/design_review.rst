@@ -30,7 +30,7 @@ that covers it. Benches are run as ``signoff sim signoff/aldref.toml BENCH
      - serious
      - S_12 opens at SAMPLE so stage 2 and Cc hold X and VOUT. The
        uncompensated first stage is the pre-amplifier, reset to ND before
-       every trial, two cycles a bit.
+       every trial, one and a half cycles a bit.
      - offset_after_cal over 30 samples (powerup); the trim sweep in
        runs/trim_sweep, which steps across balance upwards and downwards
        and flips at code 33 both ways (tt, schematic)
@@ -45,11 +45,12 @@ that covers it. Benches are run as ``signoff sim signoff/aldref.toml BENCH
      - Start-up stalls when C_HOLD and Cc hold VG and X during the ramp, or
        releases before the R1–Q2 branch conducts at ss_cold.
      - serious
-     - About 16 uA of injection into VG at ss_cold, stage 2 held off while
-       injecting, sense on the R1–Q2 branch, release near 40 to 80 % of the
-       nominal current.
-     - startup at every corner; runs/startup_ss_cold with TRIM at 0 and 63
-       and with a 1 ms ramp
+     - A two-device lv pull-down on VG with a level stop near twice the
+       nominal leg current, stage 2 and its sink held off while injecting,
+       sense on the R1–Q2 branch, release near 40 to 80 % of the nominal
+       current.
+     - startup at every corner with the 10 us and the 1 ms ramp
+       (settled_us, vref_peak_mv); runs/crossings
    * - R4
      - Closing S_OUT on a railed VOUT shuts the reference down.
      - serious
@@ -82,11 +83,12 @@ that covers it. Benches are run as ``signoff sim signoff/aldref.toml BENCH
      - Leakage into the held VG droops it during the search and scales the
        DAC unit.
      - serious
-     - The start-up is gated off while the loop is open, and its pull-down
-       is a thick-oxide NMOS. Gate tunnelling of the core mirror still
-       droops VG by a few millivolts; it is measured, not removed.
-     - powerup prints vg_droop_mv at every corner: 4.4 mV at tt, 1.5 mV at
-       ss_cold and 12.2 mV at ff_hot; open in signoff/pending (vg_droop)
+     - The start-up is gated off while the loop is open and its lv
+       pull-down has its middle node lifted when off. The DAC unit gates
+       are sampled on their own node (C_U, 2 pF), so the mirror gate
+       tunnelling that still moves VG no longer scales the unit.
+     - powerup prints hold_current_pct and vg_droop_mv at every corner;
+       startup prints inject_na
    * - M1
      - The first figure drew the (+) input to the IBIAS column.
      - minor
@@ -102,25 +104,115 @@ that covers it. Benches are run as ``signoff sim signoff/aldref.toml BENCH
        sets in SETTLE, so a 10 mV offset leaves about 1.4 mV once the loop
        closes at the nominal current.
      - serious
-     - The FSM maps the found code to the one that gives the same
-       correction at the nominal current (rtl/aldref_trim_map.svh,
-       kappa = 0.0020).
-     - tests/test_trim_map.py; powerup at tt with a forced offset of
-       +10 mV and -10 mV in runs/forced_offset, which leaves 0.11 mV and
-       0.50 mV (schematic)
+     - The FSM searches in final codes. Each trial sets the DAC to the
+       threshold below the trial code as seen at the search current
+       (rtl/aldref_trim_map.svh, kappa = 0.0020), on a half-step grid
+       shifted four codes down during the search.
+     - tests/test_trim_map.py; runs/forced_offset (forced offsets from -12
+       to +12 mV at three corners)
    * - C2
      - offset_after_cal and phase_margin can pass on the schematic
        amplifier while the drawn one misses them.
      - serious
-     - The drawn aldref_amp with its trim DAC is judged alone in
-       signoff/aldref_amp.toml, and powerup and loop will take its
-       extracted netlist.
-     - signoff/aldref_amp.toml (amptrim, on the schematic until the layout
-       exists); signoff/pending (aldref_amp_drawn), layout not built yet
+     - aldref_amp with its trim DAC is drawn (layout/aldref_amp.py) and
+       judged alone in signoff/aldref_amp.toml. signoff/aldref.toml gives
+       it its layout key, so every bench of the whole reference simulates
+       its extracted netlist.
+     - signoff/aldref_amp.toml (drc, lvs, pex, amptrim); every bench of
+       signoff/aldref.toml
    * - C3
      - No signal fires the latch; firing on CLK either reads the reset state
        or keeps kicking the closed loop after READY.
      - serious
-     - The FSM drives STROBE, high from the falling CLK edge of each bit's
-       second cycle and only in SAR.
-     - powerup (decisions read on the next rising edge); rtl/aldref_cal.sv
+     - The FSM drives STROBE, high for the half cycle between each bit's
+       release and its read, and only in the search.
+     - powerup; rtl/aldref_cal.sv
+
+2. Findings on the first circuit and the revised plan
+-----------------------------------------------------
+
+The first circuit was read as netlists, benches, logic and records, and the
+revised plan was read again against the landed design. The table below
+gives each finding (D1 to D8 on the circuit, P1 to P5 on the plan) with its
+fix and the test or run that covers it. Figures marked extracted come from
+runs with the drawn aldref_amp and the schematics of the other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - VG is sampled while the loop still settles at ss_cold and ff_hot,
+       after the start-up and the stage-2 sink pulled VG to the rail.
+     - Level-stopped lv start-up with the sink held off while it injects;
+       SETTLE ends at 20.5 us, READY at 35.5 us.
+     - startup prints settled_us and vref_peak_mv with the 10 us and the
+       1 ms ramp at every corner; runs/crossings
+   * - D2
+     - The held current falls by up to 6 % over the hold at ff_hot.
+     - The DAC unit gates are held on their own 2 pF node.
+     - powerup prints hold_current_pct at every corner;
+       runs/forced_offset at three corners
+   * - D3
+     - The residual depends on the offset's sign and is untried at the
+       extremes and outside tt.
+     - Search in final codes with one rounding, search range shifted by
+       eight units (architecture section 5).
+     - runs/forced_offset (-12 to +12 mV and quarter steps at three
+       corners); runs/mismatch at ss_cold and ff_hot. +12 mV at ss_cold
+       is past the DAC's span there and stays open (signoff/pending,
+       forced_offset_span).
+   * - D4
+     - psrr_dc reads 44.2 dB at ss_cold.
+     - The .ac after the transient operating point misreads the npn13G2
+       small-signal values; psrr_dc now comes from two operating points
+       10 mV either side of the supply.
+     - psrr at every corner; mirror prints the headroom and g_ds of each
+       leg; runs/psrr_attempts
+   * - D5
+     - The VG pull-down is an sg13_hv_nmos.
+     - Two lv NMOS in series with the middle node lifted to VDD when off.
+     - startup prints inject_na; powerup prints vg_droop_mv
+   * - D6
+     - One tempco sample is voided by a time step too small, and the bench
+       is most of CI's time.
+     - Not fixed. A seeded version runs four times cheaper at tt and
+       ss_cold but fails at ff_hot (design notes).
+     - signoff/pending (tempco_mismatch, tempco_cost)
+   * - D7
+     - The noise stretch row reads 437 to 498 uV with no contributor
+       analysed.
+     - Contributors listed: the stage-1 PMOS load gives about 75 % of the
+       power at tt, mostly flicker. Not reduced yet.
+     - runs/noise_parts; signoff/pending (noise, small_signal_op)
+   * - D8
+     - The README recorded a CI time on a shared machine.
+     - Measured again on the clean clone after this change.
+     - README, section 4
+   * - P1
+     - The code map rounds twice and cannot reach +12 mV.
+     - As D3.
+     - tests/test_trim_map.py; runs/forced_offset
+   * - P2
+     - A shorter hold and a lower gate bias cannot reach the droop budget.
+     - As D2. An NMOS gate on VG does not cancel the PMOS gate current,
+       because its own follows VG (design notes).
+     - powerup hold_current_pct
+   * - P3
+     - Two cycles a bit leave no room and one cycle a bit cannot be built.
+     - One and a half cycles a bit on both CLK edges, SAMPLE and SHORT in
+       one cycle (rtl/aldref_cal.sv, a dual-edge state register).
+     - powerup ready_us at every corner; startup settled_us
+   * - P4
+     - The stage-2 sink defeats a current-limited start-up.
+     - As D1.
+     - startup with both ramps at every corner
+   * - P5
+     - A saturation margin does not protect PSRR.
+     - The mirror bench prints the g_ds difference; psrr_dc is now read
+       from two operating points and meets 45 dB at every corner.
+     - mirror and psrr at every corner

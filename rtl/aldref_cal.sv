@@ -31,9 +31,9 @@ module aldref_cal (
     // SETTLE and WAIT count rising edges. The search counts half cycles:
     // step 0 samples, step 1 shorts the inputs, and each bit then takes
     // three steps (release, strobe, read with the next reset).
-    localparam logic [4:0] SETTLE_LAST = 5'd8;
+    localparam logic [4:0] SETTLE_LAST = 5'd10;
     localparam logic [4:0] SEARCH_LAST = 5'd18;
-    localparam logic [4:0] WAIT_LAST   = 5'd6;
+    localparam logic [4:0] WAIT_LAST   = 5'd5;
     localparam logic [5:0] TRIM_MID    = 6'd32;
 
     typedef struct packed {

@@ -72,26 +72,28 @@ The reference has the ports below.
 
 ## 3. Calibration sequence
 
-The FSM advances on the rising edge of CLK. The table gives the cycles
-after RST_N rises at 10 us.
+The FSM counts rising CLK edges in SETTLE and WAIT and half cycles (both
+edges) in the search. The table gives the timing after RST_N rises at 10 us.
 
-| State | Cycles | Loop | Action |
+| State | Time | Loop | Action |
 |---|---|---|---|
-| SETTLE | 5 | closed, code 32 | loop settles |
-| SAMPLE | 1 | open | VG held on C_HOLD, X and VOUT held by stage 2 and Cc |
-| SHORT | 1 | open | both amplifier inputs at node A |
-| SAR | 12 | open | two cycles a bit: N1 reset to ND, released, latched against ND on STROBE |
-| CLOSE | 1 | closed | found code mapped and applied |
-| WAIT | 6 | closed | VREF settles |
-| READY | | closed | READY high |
+| SETTLE | 10.0 to 20.5 us | closed, code 32 | start-up, loop settles |
+| SAMPLE | 20.5 us, rising edge | open | VG held on C_HOLD, DAC unit gates held on C_U, X and VOUT held by stage 2 and Cc, SHIFT on |
+| SHORT | 21.0 us, falling edge | open | both amplifier inputs at node A |
+| SEARCH | 21.5 to 30.0 us | open | three half cycles a bit: N1 released from ND, STROBE, then COMP read with the next reset |
+| CLOSE | 30.0 us, falling edge | closed | final code applied, SEARCH and SHIFT off |
+| WAIT | 30.5 to 35.5 us | closed | VREF settles |
+| READY | 35.5 us | closed | READY high |
 
-The latch fires on STROBE, which rises on the falling CLK edge of each
-bit's second cycle and only in SAR, so the closed loop sees no kickback
-after READY. The search runs at the core current that the uncorrected
-offset sets in SETTLE, so the FSM maps the found code c to the one giving the
-same correction at the nominal current, d = d_s / (1 − kappa·d_s) with
-d = 2c − 63 and kappa = 0.0020 (rtl/aldref_trim_map.svh, written by
-scripts/gen_trim_map.py).
+The latch fires on STROBE, which is high only for the half cycle between a
+bit's release and its read, so the closed loop sees no kickback after
+READY. The search runs at the core current that the uncorrected offset sets
+in SETTLE. It therefore searches in final codes: each trial sets the DAC to
+the threshold below the trial's final code as seen at that current, with
+d_s = d / (1 + kappa·d), d = 2c − 64 in half steps and kappa = 0.0020
+(rtl/aldref_trim_map.svh, written by scripts/gen_trim_map.py). The search
+unit gives the half step, and eight search-only units shift the search four
+codes down so that the low end of the final codes is reachable.
 
 ## 4. Results
 
@@ -148,8 +150,8 @@ against the locked limits in signoff/aldref.limits.toml (the whole
 reference) and signoff/aldref_amp.limits.toml (the error amplifier alone). Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending, which `make test`
-prints. It also needs ngspice with d_cosim, Verilator, Python 3 with numpy
-and the IHP SG13G2 kit under PDK_ROOT.
+prints. It also needs ngspice with d_cosim, Verilator, KLayout's Python module
+(klayout.db), Python 3 with numpy and the IHP SG13G2 kit under PDK_ROOT.
 
 On a fresh machine, the main job (the whole reference from ramp to READY at
 1.2 V and 27 C) runs with
@@ -160,12 +162,23 @@ and the tests, as CI runs them, with
 
     make test
 
-which runs `signoff run` on each configuration in signoff/.
+which draws the amplifier (`make layout`), runs the unit tests and the
+project's own layout rule check (layout/check_rules.py, LU.b and the
+wide-metal spaces) and then `signoff run` on each configuration in signoff/.
 
-`make corners` repeats the power-up at the three corners, `make mismatch`
-runs 30 fixed-seed samples and prints each sample's offset before and after
-calibration, and `make trim-map KAPPA=...` rewrites the trim map. Single
-benches run as `signoff sim signoff/aldref.toml BENCH --corner tt`.
+The runs too long for CI are make targets, and each writes its record under
+runs/ with the commit it ran on.
+
+| Target | Record | Contents |
+|---|---|---|
+| make corners | | power-up at the three corners |
+| make mismatch CORNER=... | | 30 fixed-seed samples at one corner, offset before and after calibration and VREF of each |
+| make mismatch-corners | runs/mismatch | the same at ss_cold and ff_hot |
+| make forced-offset | runs/forced_offset | forced offsets from -12 to +12 mV and at quarter steps, three corners |
+| make crossings | runs/crossings | startup, loop and powerup at the crossings of the supply and temperature ranges |
+| make trim-map KAPPA=... | rtl/aldref_trim_map.svh | the search setting of every final code |
+
+Single benches run as `signoff sim signoff/aldref.toml BENCH --corner tt`.
 
 One powerup run at tt (make typ) took 268 s of CPU on one thread while
 seven other simulations shared the eight cores, within its budget of 5 min.

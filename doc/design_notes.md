@@ -155,3 +155,80 @@ sign near 1 uA, where almost all of the current flows in R2A and R2B and A
 sits at 0.27 V (tt sample 2: −0.35 mV at 1 uA, +33 mV at 2 uA, +0.7 mV at
 3.9 uA). The bracket now starts at 2.5 uA and the bench stops with an error
 if A − B has the same sign at both ends.
+
+**Start-up and stage-2 sink at ss_cold and ff_hot.** The first start-up
+injected into VG until the R1–Q2 branch conducted, while the stage-2 sink,
+referenced to VG, pulled VOUT and so VG down as well. VG reached the rail,
+VREF rose to 1.0 V (ss_cold) and 1.25 V (ff_hot), and the loop settled near
+17 us, after VG had already been sampled at 15 us. The start-up now stops
+pulling once a quarter-size replica of a mirror leg reaches about twice the
+nominal leg current, holds the stage-2 sink off while it injects, and uses a
+two-device lv pull-down whose middle node is lifted to VDD when off. SETTLE
+ends at 18.5 us, and the startup bench reads settled_us (VREF within 0.2 %)
+of 14.6, 15.4 and 17.0 us at tt, ss_cold and ff_hot. A lower level (about
+1.3 times nominal) settled later at every corner, so the level stays near
+twice nominal.
+
+**Held current over the search.** Thin-oxide mirror gates tunnel into VG
+during the hold, about 3 nA per 900 um2 gate at tt and 8 nA at ff_hot, so
+VG rose 4.4 and 12.2 mV and the held core current fell by up to 6 %. An NMOS
+gate on VG does not cancel this, because its gate current follows VG
+itself: a 900 um2 NMOS draws 0.11, 4.5 and 111 nA at ss_cold, tt and
+ff_hot against the PMOS gates' 1.1, 3.1 and 8.0 nA. The DAC unit gates are
+now sampled on their own node with 2 pF of cap_cmim. The units run near
+threshold and draw about 50 pA of gate current in all, so the held unit
+current moves by 0.12 to 0.31 % over the search (powerup, hold_current_pct).
+
+**Map rounding twice.** The first FSM searched in the DAC's own codes and
+mapped the found code to a final one, which rounded twice and could not
+reach +12 mV. The search now runs in the space of final codes. Each trial
+sets the DAC to the threshold below the trial's final code as seen at the
+search current, on a grid of half a code step (the search unit) and shifted
+four codes down by eight search-only units, so the low end of the final
+codes can be reached at the search current.
+
+**Small-signal values after the transient operating point.** psrr_dc read
+44.2 dB at ss_cold from .ac after optran, while two operating points 10 mV
+either side of the supply give 55 to 64 dB on the same circuit. After the
+transient operating point the npn13G2 small-signal values still carry the
+last time step's junction charge terms (an Nx=8 device reads gpi 4.5 uS in
+place of 0.75 nS), which ties the start-up sense collectors to QC. The psrr
+bench now takes the DC figure from two operating points. Loop and noise
+still run .ac and .noise after optran: at tt the phase margin reads 59.7,
+62.6, 64.4 and 63.5 deg and the noise 423, 475, 522 and 480 uV for optran
+steps of 1, 10, 100 and 400 ns, and steps of 2 us and 10 us stop with a time
+step too small. A plain Newton operating point fails on this netlist, with
+and without nodesets, so those two figures carry this spread until a clean
+small-signal operating point is found.
+
+**Seeded operating points for the temperature bench.** Taking each tempco
+point after the first power-up from an operating point seeded by .nodeset
+with the end state of the neighbouring point, followed by a 5 us
+transient, reproduced the bench's values within 0.4 uV at tt and ss_cold for
+a quarter of the CPU time. At ff_hot Newton failed even from the exact
+previous state, so the bench still runs its twelve power-up transients.
+Note that reset reloads .temp, so option temp must be given again after
+every reset.
+
+**Settling at the hot crossings.** With SETTLE ending at 18.5 us the
+startup bench read settled_us of 18.4 and 18.6 us at ff, 85 C with 1.08 V
+and with wcs passives (runs/crossings), later than the sample. SETTLE now
+ends at 20.5 us and WAIT is five cycles, so READY rises at 35.5 us and the
+sample comes at least 1.8 us after the latest settling measured.
+
+**Operating point at t = 0.** In 7 of 30 mismatch samples at ss_cold the
+powerup bench stopped before its ramp: the operating point at 0 V supply
+met a singular matrix at an rppd node, and the transient operating point
+that followed failed too. The supply starts from 0 V, so the bench now
+starts the transient from the zero state (uic), and such a sample then runs
+normally.
+
+**Residual offset at ss_cold.** Over the 23 mismatch samples that ran at
+ss_cold the offset after calibration reached 0.73 mV (sample 4, 1.71 mV
+before), against 0.6 mV, in samples whose offsets lie well inside the trim
+span, and the VREF spread was 2.57 mV. Forced offsets on the nominal
+amplifier leave at most 0.41 mV there, so the error grows with the
+mismatch of a part that the search does not see in closed loop, most
+likely the latch's own offset divided by the first stage's gain in the
+half-cycle window, which is lower at -40 C. Not fixed yet (signoff/pending,
+mismatch_corners).
