@@ -49,10 +49,10 @@ cready  ready 0     20f
 * a guess can stall between the zero state and the operating one, and the
 * transient operating point of ngspice fails at -40 C.
 
-* A transient that stops early, which a time step too small in the HBTs can
-* do, is run once more at half the step, and one that stops again leaves the
-* figures unprinted. The sign-off still voids a run whose log holds the
-* first error, so the rerun only shows the sample's figure.
+* Every transient runs at the 5 ns step of the powerup bench. At 10 ns the
+* Q1 HBTs stopped with a time step too small during the ramp in one run of
+* about thirty, and a rerun cannot help, because any ngspice error voids the
+* run. A transient that stops early leaves the figures unprinted.
 set failed = 0
 
 * ---------------------------------------------------------------- search
@@ -64,10 +64,7 @@ foreach weight 32 16 8 4 2 1
   let trial = $found + $weight
   set trial = "$&trial"
   alter vcode dc = $trial
-  tran 10n 30u
-  if time[length(time) - 1] < 29.9e-6
-    tran 5n 30u
-  end
+  tran 5n 30u
   if time[length(time) - 1] < 29.9e-6
     let failed = $failed + 1
     set failed = "$&failed"
@@ -88,10 +85,7 @@ set vref_max = 0
 set vref_min = 10
 foreach celsius -40 -15 10 35 60 85
   option temp = $celsius
-  tran 10n 30u
-  if time[length(time) - 1] < 29.9e-6
-    tran 5n 30u
-  end
+  tran 5n 30u
   if time[length(time) - 1] < 29.9e-6
     let failed = $failed + 1
     set failed = "$&failed"

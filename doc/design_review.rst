@@ -180,9 +180,10 @@ runs with the drawn aldref_amp and the schematics of the other blocks.
    * - D6
      - One tempco sample is voided by a time step too small, and the bench
        is most of CI's time.
-     - Not fixed. A seeded version runs four times cheaper at tt and
-       ss_cold but fails at ff_hot (design notes).
-     - signoff/pending (tempco_mismatch, tempco_cost)
+     - Every tempco transient runs at the 5 ns step that its reruns used,
+       with no rerun. The cost is not reduced: a seeded version runs four
+       times cheaper at tt and ss_cold but fails at ff_hot (design notes).
+     - tempco and tempco_mismatch in CI; signoff/pending (tempco_cost)
    * - D7
      - The noise stretch row reads 437 to 498 uV with no contributor
        analysed.

@@ -232,3 +232,9 @@ mismatch of a part that the search does not see in closed loop, most
 likely the latch's own offset divided by the first stage's gain in the
 half-cycle window, which is lower at -40 C. Not fixed yet (signoff/pending,
 mismatch_corners).
+
+**Time step of the temperature bench.** After the start-up change the
+nominal tempco run at tt also stopped, in its third search transient at
+6.6 us into the ramp, with a time step too small in the Q1 HBTs, while the
+same transient at 5 ns passed. No powerup run at 5 ns has stopped this way,
+so every tempco transient now runs at 5 ns and the bench no longer reruns.
