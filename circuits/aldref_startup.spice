@@ -62,7 +62,7 @@ xrl    LV    RLM   VSS  rppd  w=0.5u  l=200u                    ; R_L, 2 x 104 k
 xrl2   RLM   VSS   VSS  rppd  w=0.5u  l=200u
 
 * detector, LVB low once the replica passes the level
-xmlp   LVB   VSS   VDD  VDD  sg13_lv_pmos  w=0.15u  l=10u       ; about 0.3 uA pull-up
+xmlp   LVB   VSS   VDD  VDD  sg13_lv_pmos  w=0.15u  l=10u       ; 0.45 to 0.7 uA pull-up
 xmln   LVB   LV    VSS  VSS  sg13_lv_nmos  w=2u     l=0.5u
 
 * pull = inject and not at level

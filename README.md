@@ -19,9 +19,13 @@ Nx=1, Q2 is 200 instances of Nx=8), rppd resistors and 30/30 um PMOS
 mirrors. A two-stage Miller amplifier forces node B to node A. Its offset
 trim injects binary-weighted current into the source nodes of the
 rppd-degenerated input pair, so the correction is a code ratio times
-VREF·R_S/R3, flat over temperature and process. A current-injection
-start-up pulls VG down until the R1-Q2 branch conducts and is gated off
-while the loop is open.
+VREF·R_S/R3, flat over temperature and process. The start-up pulls VG down
+through a two-device lv stack until a replica of a mirror leg reaches about
+twice the nominal current, holds stage 2 and its sink off meanwhile, and
+lets go once the R1-Q2 branch conducts. It is gated off while the loop is
+open. The error amplifier with its trim DAC is drawn (layout/aldref_amp.py,
+doc/aldref_amp_layout.png), and every bench simulates its extracted
+netlist.
 
 The diagram below shows the signal path with the switches in their
 closed-loop state.
@@ -44,14 +48,28 @@ closed-loop state.
     COMP (N1 against ND) ──► FSM ──► TRIM[5:0], SEARCH, HOLD, SHORT, RST1, STROBE
 ```
 
+The nominal operating point at tt is given below, as the mirror bench
+printed it (`signoff sim signoff/aldref.toml mirror --corner tt` on commit
+91012ad, schematic amplifier).
+
+| Node or branch | Value |
+|---|---|
+| VDD | 1.2 V |
+| VG | 0.528 V (VSG 672 mV) |
+| A, B | 0.542 V |
+| VREF | 0.599 V |
+| Core leg current | 3.90 uA each in M_A, M_B, M_REF, M_BIAS |
+| Stage-2 current | 8 uA (design value) |
+| Supply current | 27.2 uA (powerup) |
+
 The blocks are one subcircuit a file in circuits/, as listed below.
 
 | Block | File | Contents |
 |---|---|---|
 | Core | aldref_core.spice | M_A, M_B, M_REF, M_BIAS, Q1, Q2, R1, R2A, R2B, R3 |
-| Start-up | aldref_startup.spice | R1-Q2 branch sense, VG pull-down, stage-2 hold-off |
-| Error amplifier | aldref_amp.spice | degenerated NMOS pair, PMOS mirror, stage 2, Cc, Rz |
-| Trim DAC | aldref_trimdac.spice | 6-bit PMOS unit sources, steering, half-unit search source |
+| Start-up | aldref_startup.spice | R1-Q2 branch sense, level-stopped lv VG pull-down, stage-2 and sink hold-off |
+| Error amplifier | aldref_amp.spice | degenerated NMOS pair, PMOS mirror, stage 2, Cc, Rz (drawn) |
+| Trim DAC | aldref_trimdac.spice | 6-bit PMOS unit sources with held gates (C_U, 2 pF), steering, search unit and eight shift units (drawn) |
 | Latch | aldref_comp.spice | StrongARM with an SR latch |
 | Switches | aldref_calsw.spice | C_HOLD (5 pF cap_cmim), S_OUT, S_12, S_RST, S_IN, S_SHORT |
 | Logic interface | aldref_digio.spice | buffers between the FSM and the switches |
@@ -97,51 +115,63 @@ codes down so that the low end of the final codes is reachable.
 
 ## 4. Results
 
-All figures come from the schematic, because no block is drawn yet. They
-were printed by the CI run of commit 8bfeade (`make test`, which runs
-`signoff run` on signoff/aldref.toml and signoff/aldref_amp.toml) with
-ngspice-45, signoff 1.6c and the kit's ihp-sg13g2 0.3.0, with 30 fixed-seed
-mismatch samples at tt where the row asks for them. The table below gives each row at the
-three corners.
+The figures below were printed by the CI run of commit 431f64e (.ci/run in
+a fresh clone with an empty HOME, which runs `signoff run` on
+signoff/aldref.toml and signoff/aldref_amp.toml) with ngspice-45, signoff
+1.6c and the kit's ihp-sg13g2 0.3.0. Every bench of the whole reference
+simulates the extracted aldref_amp with its trim DAC and the schematics of
+the other blocks. Rows with 30 samples use signoff's fixed seeds at tt. The
+table gives each row at the three corners.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| vref_typ, vref_corners | 588 to 612 mV at tt, 570 to 630 mV | 598.80 mV | 600.42 mV | 596.76 mV | powerup |
+| vref_typ, vref_corners | 588 to 612 mV at tt, 570 to 630 mV | 599.20 mV | 600.75 mV | 597.28 mV | powerup |
 | ready_time | at most 40 us | 35.50 us | 35.50 us | 35.50 us | powerup |
-| ready_accuracy | at most 1 mV | 0.010 mV | 0.011 mV | 0.028 mV | powerup |
+| ready_accuracy | at most 1 mV | 0.014 mV | 0.004 mV | 0.042 mV | powerup |
 | supply_current | at most 80 uA at tt | 27.2 uA | | | powerup |
-| offset_after_cal | at most 0.6 mV in every sample | 0.505 mV, worst of 30 | | | powerup |
-| vref_sigma | at most 2.667 mV | 2.13 mV over 30 samples | | | powerup |
-| tempco | at most 60 ppm/C | 13.2 ppm/C | 25.2 ppm/C | 6.0 ppm/C | tempco |
-| tempco_mismatch | at most 60 ppm/C in every sample | 41.8 ppm/C, worst of 29; sample 4 voided | | | tempco |
-| phase_margin | at least 55 deg | 62.0 deg | 61.3 deg | 62.4 deg | loop |
-| psrr_dc | at least 45 dB | 48.3 dB | 44.2 dB, missed | 46.2 dB | psrr |
-| psrr_1mhz (stretch) | at least 20 dB | 22.1 dB | 21.7 dB | 22.3 dB | psrr |
-| noise (stretch) | at most 200 uV | 469 uV, missed | 437 uV, missed | 498 uV, missed | noise |
-| startup_time | at most 20 us | 13.7 us | 16.8 us | 15.0 us | startup |
-| startup_off | at most 10 nA | under 0.1 nA | under 0.1 nA | under 0.1 nA | startup |
+| offset_after_cal | at most 0.6 mV in every sample | 0.556 mV, worst of 30 | | | powerup |
+| vref_sigma | at most 2.667 mV | 2.47 mV over 30 samples | | | powerup |
+| tempco | at most 60 ppm/C | 13.8 ppm/C | 26.5 ppm/C | 6.8 ppm/C | tempco |
+| tempco_mismatch | at most 60 ppm/C in every sample | 43.2 ppm/C, worst of 30 | | | tempco |
+| phase_margin | at least 55 deg | 62.8 deg | 59.7 deg | 62.6 deg | loop |
+| psrr_dc | at least 45 dB | 62.3 dB | 54.9 dB | 67.8 dB | psrr |
+| psrr_1mhz (stretch) | at least 20 dB | 23.1 dB | 22.7 dB | 23.3 dB | psrr |
+| noise (stretch) | at most 200 uV | 446 uV, missed | 407 uV, missed | 510 uV, missed | noise |
+| startup_time | at most 20 us | 13.0 us | 14.9 us | 15.5 us | startup |
+| startup_off | at most 10 nA | under 0.01 nA | under 0.01 nA | under 0.01 nA | startup |
 
-The error amplifier with its trim DAC is also judged alone, in
-signoff/aldref_amp.toml. Its bench amptrim (benches/amptrim.sp) places the
-amplifier on the nodes of a core biased at the current where A equals B,
-loads N1 and ND with the latch, runs the plain six-bit search with the
-half-unit source and prints the input offset that remains with the found
-code. The table below gives its row, from the schematic, as printed by
-`signoff run signoff/aldref_amp.toml` in the CI run.
+The temperature figures rest on VBE(T) of HBTs that run at about 10 nA an
+instance, VBE 0.53 V at 27 C and about 0.42 V at 85 C, below the 0.65 V
+from which the kit validates its npn13G2 model. The phase margin and the
+noise come from .ac and .noise after a transient operating point, which
+leaves a spread of a few degrees and about 10 % in them (signoff/pending,
+small_signal_op). psrr_dc is taken from two operating points 10 mV either
+side of the supply.
+
+The error amplifier with its trim DAC is also judged alone, drawn, in
+signoff/aldref_amp.toml: DRC, LVS and extraction, and the row below on its
+extracted netlist. The bench amptrim places the amplifier on the nodes of a
+core biased at the current where A equals B, loads N1 and ND with the
+latch, runs the plain six-bit search with the search unit and prints the
+input offset that remains with the found code.
+
+The table below gives its row as that CI run printed it. The configuration
+ended SIGNOFF PASS, with DRC, LVS and extraction passed (86,036 um2).
 
 | Row | Limit | tt | Bench |
 |---|---|---|---|
-| amp_offset_after_trim | at most 0.6 mV in every sample | 0.197 mV, worst of 30 | amptrim |
+| amp_offset_after_trim | at most 0.6 mV in every sample | 0.193 mV, worst of 30 (extracted) | amptrim |
 
-The configuration judges this row on the extracted amplifier, so it stays
-in signoff/pending until the amplifier is drawn.
+Other recorded runs give the figures below. Each names its record under
+runs/, with the commit it ran on.
 
-The calibration at tt leaves 0.11 mV of a forced +10 mV amplifier offset
-and 0.50 mV of a forced -10 mV one (runs/forced_offset). The trim sweep in
-runs/trim_sweep flips at the same code upwards and downwards, and
-runs/startup_ss_cold records the start-up at ss_cold with TRIM at 0 and 63
-and with a 1 ms ramp. signoff/pending gives each open row with its reason,
-among them the rows of the parts not built yet.
+| Run | Netlist | Figures |
+|---|---|---|
+| runs/forced_offset | schematic amplifier, commit 7343dca, SETTLE ending at 18.5 us | forced offsets from -12 to +12 mV at three corners leave at most 0.458 mV at tt and 0.405 mV at ff_hot; at ss_cold +12 mV leaves 0.678 mV, past the DAC's span, and every other offset at most 0.414 mV; hold_current_pct at most 0.38 % |
+| runs/mismatch | extracted amplifier, commit 73cb917, SETTLE ending at 18.5 us | ss_cold: 23 of 30 samples ran, offset after calibration at most 0.73 mV, VREF sigma 2.57 mV; ff_hot: 7 samples, at most 0.32 mV |
+| runs/crossings | extracted amplifier, commit 73cb917, SETTLE ending at 18.5 us | powerup at all five crossings: READY at 34.5 us, offset after 0.03 to 0.24 mV; startup settled_us up to 18.6 us, which moved SETTLE's end to 20.5 us; loop stops in its operating point at three crossings |
+| runs/noise_parts | extracted amplifier, commit b087b0d | the stage-1 PMOS load gives 75 % of the noise power at tt, mostly flicker |
+| runs/psrr_attempts | schematic, commit 7a00117 | the DC rejection from two operating points is 58.6, 56.9 and 62.7 dB, where .ac read 48.3, 44.2 and 46.2 dB |
 
 ## 5. Running
 
@@ -180,26 +210,27 @@ runs/ with the commit it ran on.
 
 Single benches run as `signoff sim signoff/aldref.toml BENCH --corner tt`.
 
-One powerup run at tt (make typ) took 268 s of CPU on one thread while
-seven other simulations shared the eight cores, within its budget of 5 min.
-On a quiet machine an earlier version of the design took about 80 s.
-The CI run of commit 8bfeade (.ci/run in a fresh clone with an empty HOME,
-nothing else running) took 22 min 5 s on eight cores and 9995 s of CPU,
-within the aim of 30 min. The spec check of signoff/aldref.toml took
-1185 s of it and that of signoff/aldref_amp.toml 134 s. The 33 tempco runs
-take most of the time, because every temperature point is a power-up
-transient.
+One powerup run at tt with the extracted amplifier took 194 s of CPU on one
+thread while three other simulations shared the machine, within its budget
+of 5 min. The CI run of commit 431f64e (.ci/run in a fresh clone with an
+empty HOME, nothing else running) took 79 min 22 s on eight cores and
+34,835 s of CPU, over the aim of 30 min and within the 120 min limit. The
+spec check of signoff/aldref.toml took 4160 s of it and that of
+signoff/aldref_amp.toml 585 s. The 33 tempco runs, each of twelve power-up
+transients at a 5 ns step, take most of it (signoff/pending, tempco_cost).
 
 ## 6. Open items
 
-The CI run of commit 8bfeade ended SIGNOFF OPEN for both configurations,
-so every item that failed is listed in signoff/pending. Among them,
-tempco_mismatch has no value for sample 4 at tt, whose first power-up
-transient at -15 C stops with a time step too small in the Q1 HBTs, and
-amp_offset_after_trim waits for the drawn amplifier.
-
 Every figure not yet met and every part not built yet is listed in
-signoff/pending with its reason. The design notes (doc/design_notes.md)
-keep each design failure met with its cause and fix, and the review table
-(doc/design_review.rst) gives each review finding with the run that covers
-it.
+signoff/pending with its reason, and `make test` prints the list. The main
+open items are the offset after calibration over mismatch at ss_cold
+(0.73 mV worst of the 23 samples that ran, runs/mismatch), a forced +12 mV
+offset at ss_cold that lies past the DAC's span there (runs/forced_offset),
+the noise stretch row, the small-signal operating point of the loop and
+noise benches, and the cost of the tempco bench. The model, the logic
+bench, the reset test, the flow, the planted faults and the buffered VREF
+output are not built yet.
+
+The design notes (doc/design_notes.md) keep each design failure met with
+its cause and fix, and the review table (doc/design_review.rst) gives each
+review finding with the run that covers it.
