@@ -23,7 +23,7 @@ xmd    IREF  IREF  VDD  VDD  sg13_lv_pmos  w=1u  l=10u  m=72   ; same unit as th
 * The unit gates UG are sampled with VG and held on C_U while the loop is
 * open. VG itself drifts by up to 0.9 mV/us at ff_hot through the mirror
 * gate current, while the units sit near threshold and draw about 50 pA in
-* all, so UG moves by well under 0.1 mV over the search.
+* all, so the held unit current moves by under 0.5 % over the search.
 xmsu   IREF  HOLD  UG   VDD  sg13_lv_pmos  w=0.5u  l=0.5u
 xcu    UG    VDD   cap_cmim  w=36.5u  l=36.5u                  ; C_U, 2.0 pF
 
