@@ -177,7 +177,8 @@ itself: a 900 um2 NMOS draws 0.11, 4.5 and 111 nA at ss_cold, tt and
 ff_hot against the PMOS gates' 1.1, 3.1 and 8.0 nA. The DAC unit gates are
 now sampled on their own node with 2 pF of cap_cmim. The units run near
 threshold and draw about 50 pA of gate current in all, so the held unit
-current moves by 0.12 to 0.31 % over the search (powerup, hold_current_pct).
+current moves by 0.12 to 0.31 % over the search on the schematic amplifier
+and 0.19 to 0.44 % on the extracted one (powerup, hold_current_pct).
 
 **Map rounding twice.** The first FSM searched in the DAC's own codes and
 mapped the found code to a final one, which rounded twice and could not
