@@ -4,6 +4,7 @@
 # ============================================================================
 
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -29,21 +30,19 @@ def main(argv):
         print(f"samples: no sample runs under {argv[1]}", file=sys.stderr)
         return 1
     print(f"{'run':28s} " + " ".join(f"{name:>17s}" for name in FIGURES))
+    rows = [figures(log) for log in logs]
     missing = 0
-    for log in logs:
-        found = figures(log)
+    for log, found in zip(logs, rows):
         missing += len(found) < len(FIGURES)
         print(f"{log.parent.name:28s} " + " ".join(f"{found.get(name, 'none'):>17s}" for name in FIGURES))
     if missing:
         print(f"samples: {missing} runs printed no value for some figure", file=sys.stderr)
     if summary:
-        rows = [figures(log) for log in logs]
         vref = [float(row["vref_mv"]) for row in rows if "vref_mv" in row]
         after = [float(row["offset_after_mv"]) for row in rows if "offset_after_mv" in row]
         if len(vref) > 1:
-            mean = sum(vref) / len(vref)
-            sigma = (sum((value - mean) ** 2 for value in vref) / (len(vref) - 1)) ** 0.5
-            print(f"vref mean {mean:.3f} mV, sigma {sigma:.3f} mV over {len(vref)} samples")
+            print(f"vref mean {statistics.mean(vref):.3f} mV, sigma {statistics.stdev(vref):.3f} mV"
+                  f" over {len(vref)} samples")
         if after:
             print(f"offset after calibration at most {max(after):.4f} mV over {len(after)} samples")
     return 1 if missing else 0
