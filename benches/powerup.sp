@@ -47,21 +47,23 @@ xhold   hd   xtop.xamp.xdac_ug  vhs  vhs  sg13_lv_pmos  w=1u  l=10u  m=8
 vhold   hd   0  dc 0.35
 
 .control
-save v(vref) v(ready) v(xtop.a) v(xtop.b) v(xtop.vg) i(vsup) i(vhold)
+save v(vref) v(ready) v(hold) v(xtop.a) v(xtop.b) v(xtop.vg) i(vsup) i(vhold)
 +    v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vdd)
 * The ramp starts from 0 V, so the transient starts from the zero state
 * rather than an operating point. At ss_cold that operating point failed in
 * some mismatch samples with a singular matrix at an rppd node.
 tran 5n 50u uic
 
-* FSM edges of the sample (HOLD rises) and of the last decision (HOLD falls)
-let tsample = 20.5u
-let tclose = 30u
-
 * ---------------------------------------------------------------- READY
 let half = v(vdd)[length(v(vdd))-1] / 2
 meas tran ready_t when v(ready)=half rise=1
 let ready_us = ready_t * 1e6
+
+* ---------------------------------------------------------------- sample and close
+* Taken from the FSM's HOLD, which rises at the sample and falls with the
+* last decision.
+meas tran tsample when v(hold)=half rise=1
+meas tran tclose when v(hold)=half fall=1
 
 * ---------------------------------------------------------------- VREF
 meas tran vref_final avg v(vref) from=48u to=50u

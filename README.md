@@ -210,9 +210,9 @@ runs/ with the commit it ran on.
 
 Single benches run as `signoff sim signoff/aldref.toml BENCH --corner tt`.
 
-One powerup run at tt with the extracted amplifier took 194 s of CPU on one
-thread while three other simulations shared the machine, within its budget
-of 5 min. The CI run of commit 431f64e (.ci/run in a fresh clone with an
+One powerup run at tt with the extracted amplifier took 171 s of CPU on one
+thread with nothing else running (194 s while three other simulations
+shared the machine), within its budget of 5 min. The CI run of commit 431f64e (.ci/run in a fresh clone with an
 empty HOME, nothing else running) took 79 min 22 s on eight cores and
 34,835 s of CPU, over the aim of 30 min and within the 120 min limit. The
 spec check of signoff/aldref.toml took 4160 s of it and that of
