@@ -119,7 +119,7 @@ check-rules:
 # ----------------------------------------------------------------------
 # Trim code map
 # ----------------------------------------------------------------------
-# make trim-map KAPPA=0.0020 rewrites rtl/aldref_trim_map.svh.
+# make trim-map KAPPA=0.0021 rewrites rtl/aldref_trim_map.svh.
 trim-map:
 	$(PYTHON) $(ROOT)/scripts/gen_trim_map.py $(if $(KAPPA),--kappa=$(KAPPA))
 

@@ -52,9 +52,10 @@ xm1c   N1     INP    P1   VSS  sg13_lv_nmos  w=40u  l=2u  ng=4  ; stage-1 gain n
 xm2    P2     INN    S2   VSS  sg13_lv_nmos  w=20u  l=2u  ng=2
 xm2c   ND     INN    P2   VSS  sg13_lv_nmos  w=40u  l=2u  ng=4
 
-* R_S, 20 kohm each, sets the trim step with the DAC unit
-xrs1   S1     TAIL   VSS  rppd  w=1u  l=76.5u
-xrs2   S2     TAIL   VSS  rppd  w=1u  l=76.5u
+* R_S, 21.7 kohm each, sets the trim step with the DAC unit. It is sized so
+* that the span covers 12 mV plus the amplifier's own offset at ss_cold.
+xrs1   S1     TAIL   VSS  rppd  w=1u  l=83u
+xrs2   S2     TAIL   VSS  rppd  w=1u  l=83u
 
 * ---------------------------------------------------------------- mirror load
 * W/L = 4 so that ten of them give stage 2 its gm at 8 uA

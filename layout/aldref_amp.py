@@ -363,15 +363,15 @@ def build(widths=None):
     rows.append(resistor_row)
 
     # ------------------------------------------------------------ R_S and R_Z
-    # Each R_S is two 38.25 um halves in series, placed R1 R2 R2 R1 so that
+    # Each R_S is two 41.5 um halves in series, placed R1 R2 R2 R1 so that
     # both share one centroid.
     row = next_row("res", ["S1", "S2", "TAIL", "X", "NZ"])
-    dummy_a = row.resistor("1u", "38.25u", "VSS", None)
-    r1a = row.resistor("1u", "38.25u", "S1", None)
-    r2a = row.resistor("1u", "38.25u", "TAIL", None)
-    r2b = row.resistor("1u", "38.25u", "S2", None)
-    r1b = row.resistor("1u", "38.25u", "TAIL", None)
-    dummy_b = row.resistor("1u", "38.25u", "VSS", None)
+    dummy_a = row.resistor("1u", "41.5u", "VSS", None)
+    r1a = row.resistor("1u", "41.5u", "S1", None)
+    r2a = row.resistor("1u", "41.5u", "TAIL", None)
+    r2b = row.resistor("1u", "41.5u", "S2", None)
+    r1b = row.resistor("1u", "41.5u", "TAIL", None)
+    dummy_b = row.resistor("1u", "41.5u", "VSS", None)
     rz = row.resistor("1u", "38u", "X", "NZ")
     dummy_c = row.resistor("1u", "38u", "VSS", None)
     for low, high in (dummy_a, dummy_b, dummy_c):

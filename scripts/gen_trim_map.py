@@ -8,7 +8,7 @@ from fractions import Fraction
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DEFAULT_KAPPA = "0.0020"
+DEFAULT_KAPPA = "0.0021"
 STEPS = 63
 SHIFT_UNITS = 8
 

@@ -4,9 +4,12 @@
 # ============================================================================
 # Run from the project root after make build (make forced-offset). The patch
 # goes into a copy of the project under build/runs/forced_offset, and the
-# sources are not touched. The second pass places the total offset (forced
-# plus the corner's own, read from the 0 mV run) a quarter and three
-# quarters of a 0.38 mV step above a code threshold.
+# sources are not touched. The copy holds no GDS, so every run simulates the
+# schematic amplifier. The second pass places the total offset (forced plus
+# the corner's own, read from the 0 mV run) a quarter and three quarters of
+# a code step above the thresholds at 0, +16 and -24 steps. The step of each
+# corner is measured from its +-6 mV grid runs as the correction that the
+# found code applied.
 set -eu
 
 ROOT=$(pwd)
@@ -15,7 +18,7 @@ COPY=$WORK/project
 HERE=$ROOT/runs/forced_offset
 JOBS=${JOBS:-3}
 GRID="-0.012,-0.009,-0.006,-0.003,0,0.003,0.006,0.009,0.012"
-QUARTERS="0.000095 0.000285 0.006175 0.006365 -0.009025 -0.008835"
+THRESHOLDS="0 16 -24"
 COMMIT="$(git rev-parse --short HEAD)$(git diff --quiet -- circuits benches rtl signoff || echo ' with uncommitted changes')"
 
 # GRID_DONE=1 keeps the grid pass of an earlier run of the same commit.
@@ -31,7 +34,7 @@ cp build/cosim/aldref_cal_cosim.so "$COPY/build/cosim/"
 # ---------------------------------------------------------------- grid
 for corner in tt ss_cold ff_hot; do
     [ "${GRID_DONE:-0}" = 1 ] && break
-    (cd "$COPY" && signoff sim signoff/aldref.toml powerup --corner $corner --samples 0 -j "$JOBS" \
+    (cd "$COPY" && signoff sim signoff/aldref.toml powerup --corner $corner --samples 0 -j "$JOBS" --schematic \
         --at vos=$GRID --out "$WORK/out/grid_$corner") > "$WORK/grid_$corner.txt" 2>&1 || true
 done
 
@@ -39,8 +42,9 @@ done
 for corner in tt ss_cold ff_hot; do
     own=$(sed -n "s/^powerup $corner vos=0\.*0*: .*diff_before=\([^,]*\),.*/\1/p" "$WORK/grid_$corner.txt" | head -1)
     test -n "$own" || { echo "run.sh: no 0 mV run at $corner" >&2; exit 1; }
-    list=$(python3 -c "import sys; own = float(sys.argv[1]); print(','.join(f'{float(t) - own:.7f}' for t in sys.argv[2:]))" "$own" $QUARTERS)
-    (cd "$COPY" && signoff sim signoff/aldref.toml powerup --corner $corner --samples 0 -j "$JOBS" \
+    list=$(python3 "$HERE/quarters.py" "$WORK/grid_$corner.txt" "$own" $THRESHOLDS)
+    test -n "$list" || { echo "run.sh: no code step at $corner" >&2; exit 1; }
+    (cd "$COPY" && signoff sim signoff/aldref.toml powerup --corner $corner --samples 0 -j "$JOBS" --schematic \
         --at vos=$list --out "$WORK/out/quarter_$corner") > "$WORK/quarter_$corner.txt" 2>&1 || true
 done
 
