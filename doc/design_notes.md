@@ -110,6 +110,17 @@ which is far above the 0.3 nA that the hold budget assumed. The droop moves
 the held current by about 3 % during the search. It is printed by powerup at
 every corner and judged through offset_after_cal.
 
+**Trim span at ss_cold.** With R_S at 20 kohm a forced +12 mV offset at
+ss_cold left 0.678 mV after calibration, because the amplifier's own offset
+of +0.31 mV took the total to 12.2 mV and the DAC reached only about 11.5 mV
+there. R_S is now 83 um long (about 21.7 kohm), which raises the code step
+to about 0.40 mV and kappa of the code map to 0.0021. The forced-offset run
+of the schematic amplifier (runs/forced_offset) then ends at most 0.457 mV
+over -12 to +12 mV at tt, ss_cold and ff_hot. The correction per code is
+about 4 % smaller for negative totals than for positive ones (0.192 against
+0.200 mV a half step at ss_cold), and the search there lands one code high
+at -3 and -9 mV, which is what brings the worst residuals near 0.46 mV.
+
 ## 5. Simulation
 
 **Operating point of the whole reference.** Newton iteration from any
