@@ -58,10 +58,9 @@ xrs1   S1     TAIL   VSS  rppd  w=1u  l=83u
 xrs2   S2     TAIL   VSS  rppd  w=1u  l=83u
 
 * ---------------------------------------------------------------- mirror load
-* W/L = 4 so that ten of them give stage 2 its gm at 8 uA. 8/2 um gives
-* four times the gate area of 4/1 um to cut the load's flicker noise.
-xm3    ND     ND     VDD  VDD  sg13_lv_pmos  w=8u  l=2u
-xm4    N1     ND     VDD  VDD  sg13_lv_pmos  w=8u  l=2u
+* W/L = 4 so that ten of them give stage 2 its gm at 8 uA
+xm3    ND     ND     VDD  VDD  sg13_lv_pmos  w=4u  l=1u
+xm4    N1     ND     VDD  VDD  sg13_lv_pmos  w=4u  l=1u
 
 * ---------------------------------------------------------------- trim DAC
 * XDAC_UG is the held unit gate under the name that the extracted layout
@@ -71,8 +70,8 @@ xdac   VDD VSS IDAC S1 S2 TAIL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH
 
 * ---------------------------------------------------------------- second stage
 * ten load units at ten times the load current, so X sits at ND at balance,
-* gm near 150 uS at tt; the gate is about 2 pF at 8/2 um
-xm6    VOUT   X      VDD  VDD  sg13_lv_pmos  w=8u  l=2u  m=10
+* gm near 150 uS at tt; L = 1 um keeps the gate under 0.5 pF
+xm6    VOUT   X      VDD  VDD  sg13_lv_pmos  w=4u  l=1u  m=10
 
 * Miller network, X to VOUT
 xrz    X      NZ     VSS  rppd      w=1u   l=38u      ; 10 kohm
