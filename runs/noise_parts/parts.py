@@ -9,10 +9,33 @@ from collections import defaultdict
 TOP = 5
 
 
+def drawn_names(netlist, schematic):
+    """Extracted aldref_amp device -> schematic device with the same terminals."""
+    def key(nets, model):
+        drain, gate, source = (net.upper() for net in nets)
+        return frozenset((drain, source)), gate, model
+
+    owners = defaultdict(set)
+    for line in open(schematic):
+        fields = line.split()
+        if len(fields) > 5 and fields[0].lower().startswith("x") and fields[5].startswith("sg13_"):
+            owners[key(fields[1:4], fields[5])].add(fields[0].lower())
+
+    names = {}
+    for line in open(netlist):
+        fields = line.split()
+        if len(fields) > 5 and fields[0].lower().startswith("x") and fields[5].startswith("sg13_"):
+            found = owners.get(key(fields[1:4], fields[5]), set())
+            if len(found) == 1:
+                names[f"n.xtop.xamp.{fields[0].lower()}.n{fields[5]}"] = "xamp." + next(iter(found))
+    return names
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: parts.py NOISE_PARTS_FILE", file=sys.stderr)
+    if len(argv) not in (2, 4):
+        print("usage: parts.py NOISE_PARTS_FILE [EXTRACTED_NETLIST SCHEMATIC]", file=sys.stderr)
         return 2
+    drawn = drawn_names(argv[2], argv[3]) if len(argv) == 4 else {}
     text = open(argv[1]).read()
     total = re.search(r"(?m)^onoise_total = (\S+)$", text)
     values = [(name, float(value)) for name, value in re.findall(r"(?m)^onoise_total_(\S+) = (\S+)$", text)]
@@ -29,8 +52,9 @@ def main(argv):
     for name, value in values:
         device, _, kind = name.rpartition("_")
         if device in names:
-            power[device] += value ** 2
-            kinds[device][kind] += value ** 2
+            merged = drawn.get(device, device)
+            power[merged] += value ** 2
+            kinds[merged][kind] += value ** 2
 
     itemised = sum(power.values())
     print(f"total {1e6 * total_power ** 0.5:.1f} uV from 10 Hz to 1 MHz")

@@ -3,7 +3,9 @@
 # run.sh    Noise contributors of the noise bench at tt
 # ============================================================================
 # Run from the project root after make build and make layout. The patch
-# goes into a copy of the project, and the sources are not touched.
+# goes into a copy of the project, and the sources are not touched. The
+# drawn halves of a device are summed under its schematic name, and the
+# hand-written record of the reduction attempts (attempts.txt) is appended.
 set -eu
 
 ROOT=$(pwd)
@@ -24,6 +26,9 @@ cp -r build/cosim build/gds "$WORK/project/build/"
     echo "# command: sh runs/noise_parts/run.sh"
     grep "^noise tt" "$WORK/sim.txt"
     echo
-    python3 "$HERE/parts.py" "$WORK/out/spec/noise/tt/noise_parts.txt"
+    python3 "$HERE/parts.py" "$WORK/out/spec/noise/tt/noise_parts.txt" \
+        "$WORK/out/spec/noise/tt/cells.spice" circuits/aldref_amp.spice
+    echo
+    cat "$HERE/attempts.txt"
 } > "$HERE/result.txt"
 cat "$HERE/result.txt"
