@@ -106,7 +106,7 @@ that covers it. Benches are run as ``signoff sim signoff/aldref.toml BENCH
      - serious
      - The FSM searches in final codes. Each trial sets the DAC to the
        threshold below the trial code as seen at the search current
-       (rtl/aldref_trim_map.svh, kappa = 0.0020), on a half-step grid
+       (rtl/aldref_trim_map.svh, kappa = 0.0021), on a half-step grid
        shifted four codes down during the search.
      - tests/test_trim_map.py; runs/forced_offset (forced offsets from -12
        to +12 mV at three corners)
@@ -161,11 +161,11 @@ runs with the drawn aldref_amp and the schematics of the other blocks.
      - The residual depends on the offset's sign and is untried at the
        extremes and outside tt.
      - Search in final codes with one rounding, search range shifted by
-       eight units (architecture section 5).
+       eight units (architecture section 5). R_S is 8.5 % longer, so the
+       span reaches 12.2 mV at ss_cold.
      - runs/forced_offset (-12 to +12 mV and quarter steps at three
-       corners); runs/mismatch at ss_cold and ff_hot. +12 mV at ss_cold
-       is past the DAC's span there and stays open (signoff/pending,
-       forced_offset_span).
+       corners, at most 0.457 mV on the schematic amplifier);
+       runs/mismatch at ss_cold and ff_hot
    * - D4
      - psrr_dc reads 44.2 dB at ss_cold.
      - The .ac after the transient operating point misreads the npn13G2

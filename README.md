@@ -108,7 +108,7 @@ bit's release and its read, so the closed loop sees no kickback after
 READY. The search runs at the core current that the uncorrected offset sets
 in SETTLE. It therefore searches in final codes: each trial sets the DAC to
 the threshold below the trial's final code as seen at that current, with
-d_s = d / (1 + kappa·d), d = 2c − 64 in half steps and kappa = 0.0020
+d_s = d / (1 + kappa·d), d = 2c − 64 in half steps and kappa = 0.0021
 (rtl/aldref_trim_map.svh, written by scripts/gen_trim_map.py). The search
 unit gives the half step, and eight search-only units shift the search four
 codes down so that the low end of the final codes is reachable.

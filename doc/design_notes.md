@@ -106,9 +106,9 @@ from the core, and during the search the core runs at the current that the
 uncorrected offset set in SETTLE. A code found there is worth more or less
 after the loop closes, by the factor 1 − kappa·(2c − 63) with kappa = σ·u,
 where σ = 6.3/600 per mV is the relative VREF change per millivolt at the
-amplifier input and u = 0.19 mV is half a code step. The FSM maps the found
+amplifier input and u = 0.20 mV is half a code step. The FSM maps the found
 code through rtl/aldref_trim_map.svh, written by scripts/gen_trim_map.py
-with kappa = 0.0020. A first table had the sign of kappa reversed, because
+with kappa = 0.0021 (0.0020 with the first R_S of 20 kohm). A first table had the sign of kappa reversed, because
 the DAC sources current into the source nodes (balance at
 V(INP) − V(INN) = (63 − 2c)·u), which doubles the error instead of removing
 it.
