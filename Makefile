@@ -19,7 +19,7 @@ FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
 # tuning such as -march=native reaches the model.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings forced-offset test layout clean
+.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings forced-offset tempco-cost test layout clean
 
 all: build
 
@@ -83,6 +83,10 @@ crossings: build layout
 # Forced offsets from -12 to +12 mV at three corners, about 45 powerup runs.
 forced-offset: build
 	sh runs/forced_offset/run.sh
+
+# Tempco bench CPU time, previous deck against this one, and 30 samples at tt.
+tempco-cost: build layout
+	sh runs/tempco_cost/run.sh
 
 # ----------------------------------------------------------------------
 # Tests, as CI runs them
