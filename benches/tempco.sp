@@ -145,14 +145,16 @@ set failed = 0
 * ---------------------------------------------------------------- spans
 * The ramp keeps the 5 ns step of the powerup bench. A point has no ramp
 * and its VREF only settles, so it runs at up to 20 ns. A point is read
-* every 2 us from 4 us on and is taken once its last two 1 us means of
-* VREF differ by less than 5 uV.
+* every 1 us from 6 us on and is taken once its last three 1 us means of
+* VREF lie within 3 uV. Two means 5 uV apart at 4 us still left VREF
+* 24 uV short at ss_cold, -40 C.
 setplot const
 let ramp       = 30e-6
 let trial_span = 5e-6
 let window     = 1e-6
-let settle     = 4e-6
-let point_max  = 20e-6
+let settle     = 6e-6
+let point_max  = 24e-6
+let hold_band  = 3e-6
 let point_step = 20e-9
 
 * ---------------------------------------------------------------- end states
@@ -292,7 +294,7 @@ foreach celsius $walk
   let finish = settle
   while finish < point_max - 1e-9
     stop when time = $&finish
-    let finish = finish + 2 * window
+    let finish = finish + window
   end
   let finish = settle
   set moving = 1
@@ -303,12 +305,17 @@ foreach celsius $walk
       set failed = "$&failed"
       set moving = 0
     else
+      let from = finish - 3 * window
+      let to = finish - 2 * window
+      meas tran vref_first avg v(vref) from=$&from to=$&to
       let from = finish - 2 * window
       let to = finish - window
       meas tran vref_early avg v(vref) from=$&from to=$&to
       meas tran vref_point avg v(vref) from=$&to to=$&finish
-      echo "point $celsius C at $&finish s: $&vref_early then $&vref_point"
-      if abs(vref_point - vref_early) < 5e-6
+      echo "point $celsius C at $&finish s: $&vref_first $&vref_early $&vref_point"
+      let spread = max(abs(vref_point - vref_early), abs(vref_point - vref_first))
+      let spread = max(spread, abs(vref_early - vref_first))
+      if spread < hold_band
         set moving = 0
       else
         if finish > point_max - 1e-9
@@ -316,7 +323,7 @@ foreach celsius $walk
           set failed = "$&failed"
           set moving = 0
         else
-          let finish = finish + 2 * window
+          let finish = finish + window
           resume
         end
       end
@@ -334,6 +341,8 @@ foreach celsius $walk
   end
   let const.state$slot = row
   let const.done[$slot] = 1
+  let vbe = row[2]
+  echo "Q1 VBE at $celsius C: $&vbe V"
   if vref_point > $vref_max
     set vref_max = "$&vref_point"
   end
@@ -342,6 +351,10 @@ foreach celsius $walk
   end
 end
 
+* ---------------------------------------------------------------- figures
+* Q1 runs below the VBE of 0.65 V from which the kit validates npn13G2 at
+* every point above about -30 C (0.43 V at 85 C), so these figures rest on
+* the model outside its validated range. The log lists VBE at each point.
 let trim_code = $found
 let vref_max = $vref_max
 let vref_min = $vref_min

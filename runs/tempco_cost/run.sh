@@ -101,10 +101,17 @@ record() {
         done | sort -t_ -k3 -n
         grep -E '^row tempco' "$WORK/samples.txt" || true
         echo
-        echo "## Caveat"
-        echo "The HBTs run at about 10 nA an instance, with VBE near 0.53 V at 27 C and"
-        echo "0.42 V at 85 C, below the 0.65 V from which the kit validates npn13G2."
-        echo "Every figure above rests on the model outside that range."
+        echo "## Q1 VBE"
+        echo "The kit validates npn13G2 from a VBE of 0.65 V. Q1 runs at about 10 nA an"
+        echo "instance, below that at every point of the sweep but -40 C, so the"
+        echo "temperature figures above rest on the model outside its validated range."
+        echo "VBE of Q1 (node A) at each point of the current deck, -40 to 85 C:"
+        for corner in $CORNERS; do
+            printf '%-8s ' "$corner"
+            sed -n 's/^Q1 VBE at \([-0-9]*\) C: \([0-9.eE+-]*\) V$/\1 \2/p' \
+                "$WORK/current_$corner/spec/tempco/$corner/run.log" 2>/dev/null |
+                sort -n | awk '{ printf " %.3f", $2 } END { if (NR == 0) printf " -"; print "" }'
+        done
     } > "$HERE/result.txt"
     cat "$HERE/result.txt"
 }
