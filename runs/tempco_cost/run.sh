@@ -69,8 +69,9 @@ figures() {
 
 record() {
     commit="$(git rev-parse --short HEAD)$(git diff --quiet -- benches circuits signoff || echo ' with uncommitted changes')"
+    deck=$(git log -1 --format=%h -- benches/tempco.sp)
     {
-        echo "# tempco bench, previous deck $PREVIOUS against $commit"
+        echo "# tempco bench, previous deck $PREVIOUS against the deck of $deck, recorded at $commit"
         echo "# $(ngspice -v | sed -n 's/.*\(ngspice-[0-9]*\).*/\1/p' | head -1), $(signoff --version | head -1), ihp-sg13g2 0.3.0"
         echo "# extracted aldref_amp, schematic of the other blocks"
         echo "# command: sh runs/tempco_cost/run.sh (make tempco-cost), one core a run:"
@@ -94,11 +95,13 @@ record() {
         done
         echo
         echo "## Mismatch samples at tt, current deck"
-        echo "cpu_s $(cpu "$WORK/samples.txt") for all samples"
+        echo "cpu_s $(cpu "$WORK/samples.txt") for the nominal run and 30 samples, two at a time"
         for log in "$WORK"/samples/spec/tempco/tt_sample_*/run.log; do
             sample=$(basename "$(dirname "$log")")
             echo "$sample: $(figures "$WORK/samples" "$sample")"
         done | sort -t_ -k3 -n
+        printf 'samples with figures: %s of 30\n' \
+            "$(grep -l '^tc_ppm = ' "$WORK"/samples/spec/tempco/tt_sample_*/run.log 2>/dev/null | wc -l)"
         grep -E '^row tempco' "$WORK/samples.txt" || true
         echo
         echo "## Q1 VBE"

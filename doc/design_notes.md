@@ -239,3 +239,22 @@ nominal tempco run at tt also stopped, in its third search transient at
 6.6 us into the ramp, with a time step too small in the Q1 HBTs, while the
 same transient at 5 ns passed. No powerup run at 5 ns has stopped this way,
 so every tempco transient now runs at 5 ns and the bench no longer reruns.
+
+**Cost of the temperature bench.** The tempco bench ran twelve 30 us
+power-up transients at a 5 ns step, about 770 s of CPU time a run, and the
+power-up of mismatch sample 4 at tt stopped at -15 C with a time step too
+small in the Q1 HBTs in every run. The search now runs as one transient,
+which pauses at the end of each trial, takes the next code by alter and
+resumes, so only the first trial has a ramp. Each temperature point starts
+from an operating point in which 54 nets are held by .ic. Unlike .nodeset,
+.ic holds them through the whole operating point, so Newton only solves the
+other nets, and it converged at ff_hot, where the .nodeset version failed.
+The held values are extrapolated from the two nearest points already run,
+because values held at the neighbour's state left VREF 58 uV short after
+8 us at tt. Only nets named alike in the schematic and in the extracted
+amplifier are held. A point has no ramp, so it runs at up to a 20 ns step,
+and it is read once three successive 1 us means of VREF lie within 3 uV.
+runs/tempco_cost compares the CPU time and the figures with the previous
+deck at the three corners and lists the 30 samples at tt. Q1 runs below
+the VBE of 0.65 V from which the kit validates npn13G2 at every point but
+-40 C, so the temperature figures rest on the model outside that range.
