@@ -93,6 +93,8 @@ record() {
             echo "previous $corner: $(figures "$WORK/previous_$corner" "$corner")"
             echo "current  $corner: $(figures "$WORK/current_$corner" "$corner")"
         done
+        echo "Both decks round each VREF to six digits before the box, so one unit of"
+        echo "the last digit moves tc_ppm by about 0.013 ppm/C."
         echo
         echo "## Mismatch samples at tt, current deck"
         echo "cpu_s $(cpu "$WORK/samples.txt") for the nominal run and 30 samples, two at a time"
