@@ -205,6 +205,7 @@ runs/ with the commit it ran on.
 | make mismatch CORNER=... | | 30 fixed-seed samples at one corner, offset before and after calibration and VREF of each |
 | make mismatch-corners | runs/mismatch | the same at ss_cold and ff_hot |
 | make forced-offset | runs/forced_offset | forced offsets from -12 to +12 mV and at quarter steps, three corners |
+| make tempco-cost | runs/tempco_cost | CPU time of the tempco bench against the twelve-transient version, three corners, and its 30 samples at tt |
 | make crossings | runs/crossings | startup, loop and powerup at the crossings of the supply and temperature ranges |
 | make trim-map KAPPA=... | rtl/aldref_trim_map.svh | the search setting of every final code |
 
