@@ -1,32 +1,53 @@
 * ============================================================================
 * aldref_comp.spice
-* StrongARM comparator with SR output latch
+* Preamplified StrongARM comparator with SR output latch
 * ============================================================================
 
 .subckt aldref_comp VDD VSS INP INN CLK OUT
+
+* ----------------------------------------------------------------------------
+* Preamplifier
+* ----------------------------------------------------------------------------
+
+* N1 moves only about 10 mV for each code step by the strobe at ss_cold, so
+* the comparator must resolve about 1 mV. A StrongARM pair that matches this
+* well loads N1 heavily and kicks N1 and ND apart at the decision, because ND
+* recovers within a few ns and N1 does not. A static pair with resistor loads
+* takes the mismatch and keeps the latch's kickback off both nodes.
+
+* bias, 0.5 uA at ss_cold to 1.0 uA at ff_cold with the tail
+XPB    BN    VSS   VDD   VDD  sg13_lv_pmos w=0.30u l=60.0u   $ gate on VSS, 0.14 uA at ss_cold, 0.29 uA at ff_cold
+XPD    BN    BN    VSS   VSS  sg13_lv_nmos w=1.00u l=4.00u
+XPT    PS    BN    VSS   VSS  sg13_lv_nmos w=2.00u l=4.00u   $ 0.34 uA tail at ss_cold
+
+* input pair
+XP1    PN    INP   PS    VSS  sg13_lv_nmos w=16.0u l=2.00u ng=2   $ 32 um2, 1.0 mV sigma; a larger pair loses in N1's step what it gains
+XP2    PP    INN   PS    VSS  sg13_lv_nmos w=16.0u l=2.00u ng=2   $ matches XP1
+
+* loads
+XRL1   VDD   PN    VSS  rhigh w=0.50u l=500u   $ 1.5 Mohm, gain 11 at ss_cold, output 0.68 to 1.03 V
+XRL2   VDD   PP    VSS  rhigh w=0.50u l=500u   $ matches XRL1
 
 * ----------------------------------------------------------------------------
 * StrongARM latch
 * ----------------------------------------------------------------------------
 
 * tail and input pair
-XMT    TAIL  CLK   VSS   VSS  sg13_lv_nmos w=2.00u l=0.13u   $ wide, so TAIL sits near VSS at 0.55 V input
-XM1    DP    INP   TAIL  VSS  sg13_lv_nmos w=1.00u l=0.30u   $ about 5 fF on N1, offset left to the first stage gain
-XM2    DN    INN   TAIL  VSS  sg13_lv_nmos w=1.00u l=0.30u   $ matches XM1
+XMT    TAIL  CLK   VSS   VSS  sg13_lv_nmos w=1.00u l=0.50u   $ slow tail, more integration before the latch pair turns on
+XM1    DP    PP    TAIL  VSS  sg13_lv_nmos w=4.00u l=1.00u   $ 4 um2, about 3 mV sigma, a tenth of it at INP
+XM2    DN    PN    TAIL  VSS  sg13_lv_nmos w=4.00u l=1.00u   $ matches XM1
 
 * kickback cancellation
-* Each input also drives a dummy NMOS with source and drain on CLK. Its
-* channel empties as CLK rises while the input channel fills, so the charge
-* drawn from the input mostly cancels. N1 has a far higher impedance than ND,
-* and an uncancelled common-mode kick turns into offset there.
-XMD1   CLK   INP   CLK   VSS  sg13_lv_nmos w=0.80u l=0.30u   $ width trimmed for least kick at the decision
-XMD2   CLK   INN   CLK   VSS  sg13_lv_nmos w=0.80u l=0.30u   $ matches XMD1
+* Each latch input also drives a dummy NMOS with source and drain on CLK, so
+* the charge that the input channel draws as CLK rises is mostly returned.
+XMD1   CLK   PP    CLK   VSS  sg13_lv_nmos w=3.20u l=1.00u   $ 0.8 of the input width
+XMD2   CLK   PN    CLK   VSS  sg13_lv_nmos w=3.20u l=1.00u   $ matches XMD1
 
 * regeneration
-XM3    XP    XN    DP    VSS  sg13_lv_nmos w=2.00u l=0.50u   $ long, so the latch pair adds little offset
-XM4    XN    XP    DN    VSS  sg13_lv_nmos w=2.00u l=0.50u   $ matches XM3
-XM5    XP    XN    VDD   VDD  sg13_lv_pmos w=2.00u l=0.20u   $ strong, limits the common-mode sag of XP and XN
-XM6    XN    XP    VDD   VDD  sg13_lv_pmos w=2.00u l=0.20u   $ matches XM5
+XM3    XP    XN    DP    VSS  sg13_lv_nmos w=2.00u l=1.00u   $ long, so the latch pair adds little offset
+XM4    XN    XP    DN    VSS  sg13_lv_nmos w=2.00u l=1.00u   $ matches XM3
+XM5    XP    XN    VDD   VDD  sg13_lv_pmos w=2.00u l=0.50u   $ 1 um2, decides in about 2 ns at ss_cold
+XM6    XN    XP    VDD   VDD  sg13_lv_pmos w=2.00u l=0.50u   $ matches XM5
 
 * precharge
 XM7    XP    CLK   VDD   VDD  sg13_lv_pmos w=0.50u l=0.13u   $ resets XP well inside the half period
