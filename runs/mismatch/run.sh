@@ -8,7 +8,7 @@ set -eu
 
 ROOT=$(pwd)
 HERE=$ROOT/runs/mismatch
-JOBS=${JOBS:-4}
+JOBS=${JOBS:-3}
 COMMIT="$(git rev-parse --short HEAD)$(git diff --quiet -- circuits benches rtl signoff layout || echo ' with uncommitted changes')"
 
 for corner in ss_cold ff_hot; do
