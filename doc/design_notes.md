@@ -234,6 +234,32 @@ likely the latch's own offset divided by the first stage's gain in the
 half-cycle window, which is lower at -40 C. Not fixed yet (signoff/pending,
 mismatch_corners).
 
+**Latch offset in the search.** Samples 4, 13 and 27 at ss_cold were rerun
+with N1, ND and the decisions saved (runs/mismatch/latch.txt, extracted
+amplifier). By the strobe N1 moved about 15 mV for each code step, and the
+latch kept a bit with N1 up to 17 mV below ND, so each search ended one or
+two codes high. With 0.3 um2 inputs the latch's own offset is of the order
+of a whole code step at N1. Charge injection of S_RST moved N1 against ND by under
+0.1 mV at release in the trials near balance, which does not matter. A larger StrongARM pair was tried
+first, but its kickback moved ND far more than N1 at the strobe, because ND
+recovers within a few ns and N1 does not. The comparator now has a static
+NMOS preamplifier ahead of the latch, 32 um2 a side with 1.5 Mohm rhigh
+loads and a gain of 11 at ss_cold. It keeps the latch's kickback off N1 and
+ND. Its gates bring N1's step down to about 10 mV, and it draws 0.5 uA at
+ss_cold. The three samples then end at 0.365, 0.199 and 0.308 mV, and every
+decision has the sign of N1 - ND at the strobe except one taken 0.85 mV
+from balance, a tenth of a code step. What remains in sample 4 is the code
+map's error and not the latch's.
+
+**VREF spread after calibration.** VREF moves by 6.41 mV for each millivolt
+of offset left after calibration, read from the samples that were run with
+both comparators at ss_cold. Over the 30 samples (runs/mismatch/vref.txt)
+VREF has a sigma of 1.73 mV at ss_cold and 2.29 mV at ff_hot. The remaining
+offset accounts for 0.81 and 0.87 mV of these, and VREF with the offset
+taken out still has 1.47 and 1.85 mV. That part comes from the core and its
+mirror legs, which the search does not see, so the ff_hot sigma stays above
+its 2.13 mV budget until the core is matched better.
+
 **Time step of the temperature bench.** After the start-up change the
 nominal tempco run at tt also stopped, in its third search transient at
 6.6 us into the ramp, with a time step too small in the Q1 HBTs, while the
