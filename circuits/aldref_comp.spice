@@ -24,9 +24,19 @@ XPT    PS    BN    VSS   VSS  sg13_lv_nmos w=2.00u l=4.00u   $ 0.34 uA tail at s
 XP1    PN    INP   PS    VSS  sg13_lv_nmos w=16.0u l=2.00u ng=2   $ 32 um2, 1.0 mV sigma; a larger pair loses in N1's step what it gains
 XP2    PP    INN   PS    VSS  sg13_lv_nmos w=16.0u l=2.00u ng=2   $ matches XP1
 
-* loads
-XRL1   VDD   PN    VSS  rhigh w=0.50u l=500u   $ 1.5 Mohm, gain 11 at ss_cold, output 0.68 to 1.03 V
-XRL2   VDD   PP    VSS  rhigh w=0.50u l=500u   $ matches XRL1
+* loads, 1.5 Mohm each as six rppd segments in series
+XRL1A  VDD   PNA   VSS  rppd  w=0.50u l=487u    $ 250 kohm a segment
+XRL1B  PNA   PNB   VSS  rppd  w=0.50u l=487u
+XRL1C  PNB   PNC   VSS  rppd  w=0.50u l=487u
+XRL1D  PNC   PND   VSS  rppd  w=0.50u l=487u
+XRL1E  PND   PNE   VSS  rppd  w=0.50u l=487u
+XRL1F  PNE   PN    VSS  rppd  w=0.50u l=487u
+XRL2A  VDD   PPA   VSS  rppd  w=0.50u l=487u    $ matches XRL1
+XRL2B  PPA   PPB   VSS  rppd  w=0.50u l=487u
+XRL2C  PPB   PPC   VSS  rppd  w=0.50u l=487u
+XRL2D  PPC   PPD   VSS  rppd  w=0.50u l=487u
+XRL2E  PPD   PPE   VSS  rppd  w=0.50u l=487u
+XRL2F  PPE   PP    VSS  rppd  w=0.50u l=487u
 
 * ----------------------------------------------------------------------------
 * StrongARM latch

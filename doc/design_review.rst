@@ -162,10 +162,12 @@ runs with the drawn aldref_amp and the schematics of the other blocks.
        extremes and outside tt.
      - Search in final codes with one rounding, search range shifted by
        eight units (architecture section 5). R_S is 8.5 % longer, so the
-       span reaches 12.2 mV at ss_cold.
+       span reaches 12.2 mV at ss_cold. A static preamplifier ahead of the
+       StrongARM latch keeps the latch's offset out of the search.
      - runs/forced_offset (-12 to +12 mV and quarter steps at three
        corners, at most 0.457 mV on the schematic amplifier);
-       runs/mismatch at ss_cold and ff_hot
+       runs/mismatch at ss_cold and ff_hot (at most 0.368 and 0.380 mV
+       over 30 samples, preamplifier with its first rhigh loads)
    * - D4
      - psrr_dc reads 44.2 dB at ss_cold.
      - The .ac after the transient operating point misreads the npn13G2
@@ -180,16 +182,20 @@ runs with the drawn aldref_amp and the schematics of the other blocks.
    * - D6
      - One tempco sample is voided by a time step too small, and the bench
        is most of CI's time.
-     - Every tempco transient runs at the 5 ns step that its reruns used,
-       with no rerun. The cost is not reduced: a seeded version runs four
-       times cheaper at tt and ss_cold but fails at ff_hot (design notes).
-     - tempco and tempco_mismatch in CI; signoff/pending (tempco_cost)
+     - The search runs as one power-up transient, paused and resumed for
+       each trial, and each temperature point starts from an operating
+       point with 54 nets held by .ic, so no point runs a ramp. The bench
+       is 4.5 to 5 times cheaper with the same figures.
+     - tempco and tempco_mismatch in CI; runs/tempco_cost (CPU time at
+       three corners, 30 samples at tt)
    * - D7
      - The noise stretch row reads 437 to 498 uV with no contributor
        analysed.
-     - Contributors listed: the stage-1 PMOS load gives about 75 % of the
-       power at tt, mostly flicker. Not reduced yet.
-     - runs/noise_parts; signoff/pending (noise, small_signal_op)
+     - Contributors listed: the stage-1 PMOS load gives about 76 % of the
+       power at tt, mostly flicker. An 8/2 um load reached 342 uV but cost
+       2.3 deg of phase margin at tt and was reverted.
+     - runs/noise_parts (contributors and attempt 1); signoff/pending
+       (noise, small_signal_op)
    * - D8
      - The README recorded a CI time on a shared machine.
      - Measured again on the clean clone after this change.

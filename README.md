@@ -167,10 +167,11 @@ runs/, with the commit it ran on.
 
 | Run | Netlist | Figures |
 |---|---|---|
-| runs/forced_offset | schematic amplifier, commit 7343dca, SETTLE ending at 18.5 us | forced offsets from -12 to +12 mV at three corners leave at most 0.458 mV at tt and 0.405 mV at ff_hot; at ss_cold +12 mV leaves 0.678 mV, past the DAC's span, and every other offset at most 0.414 mV; hold_current_pct at most 0.38 % |
-| runs/mismatch | extracted amplifier, commit 73cb917, SETTLE ending at 18.5 us | ss_cold: 23 of 30 samples ran, offset after calibration at most 0.73 mV, VREF sigma 2.57 mV; ff_hot: 7 samples, at most 0.32 mV |
-| runs/crossings | extracted amplifier, commit 73cb917, SETTLE ending at 18.5 us | powerup at all five crossings: READY at 34.5 us, offset after 0.03 to 0.24 mV; startup settled_us up to 18.6 us, which moved SETTLE's end to 20.5 us; loop stops in its operating point at three crossings |
-| runs/noise_parts | extracted amplifier, commit b087b0d | the stage-1 PMOS load gives 75 % of the noise power at tt, mostly flicker |
+| runs/forced_offset | schematic amplifier, commit 19c99d0 (R_S of 83 um) | forced offsets from -12 to +12 mV and at quarter steps leave at most 0.399 mV at tt, 0.457 mV at ss_cold and 0.400 mV at ff_hot; hold_current_pct at most 0.38 % |
+| runs/mismatch | extracted amplifier, commit d65e9aa (R_S of 76.5 um, preamplifier with rhigh loads) | 30 samples a corner: offset after calibration at most 0.368 mV at ss_cold and 0.380 mV at ff_hot; VREF sigma 1.73 mV at ss_cold and 2.29 mV at ff_hot |
+| runs/crossings | extracted amplifier, commit 73cb917, SETTLE ending at 18.5 us | powerup at all five crossings: READY at 34.5 us, offset after 0.03 to 0.24 mV; startup settled_us up to 18.6 us, which moved SETTLE's end to 20.5 us; loop stops in its operating point at three crossings; three recorded attempts at the loop's operating point at ss_cold_typ (loop_attempts.txt) |
+| runs/noise_parts | extracted amplifier, commit bc5bf33 | xm4 38.6 % and xm3 37.7 % of the noise power at tt, mostly flicker, then xmref 3.4 %, xm2 2.5 % and xm1 2.5 % of 455 uV; attempt 1 (8/2 um load and stage-2 units) 342 uV with the phase margin at tt down to 59.4 deg, reverted |
+| runs/tempco_cost | extracted amplifier, deck of 40eceec against that of 9e2669a | CPU of one tempco run 170, 167 and 162 s at tt, ss_cold and ff_hot against 768, 743 and 807 s for twelve transients, with the same figures; 30 samples at tt all run, worst 43.19 ppm/C |
 | runs/psrr_attempts | schematic, commit 7a00117 | the DC rejection from two operating points is 58.6, 56.9 and 62.7 dB, where .ac read 48.3, 44.2 and 46.2 dB |
 
 ## 5. Running

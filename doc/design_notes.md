@@ -263,13 +263,16 @@ of a whole code step at N1. Charge injection of S_RST moved N1 against ND by und
 0.1 mV at release in the trials near balance, which does not matter. A larger StrongARM pair was tried
 first, but its kickback moved ND far more than N1 at the strobe, because ND
 recovers within a few ns and N1 does not. The comparator now has a static
-NMOS preamplifier ahead of the latch, 32 um2 a side with 1.5 Mohm rhigh
+NMOS preamplifier ahead of the latch, 32 um2 a side with 1.5 Mohm rppd
 loads and a gain of 11 at ss_cold. It keeps the latch's kickback off N1 and
 ND. Its gates bring N1's step down to about 10 mV, and it draws 0.5 uA at
 ss_cold. The three samples then end at 0.365, 0.199 and 0.308 mV, and every
 decision has the sign of N1 - ND at the strobe except one taken 0.85 mV
 from balance, a tenth of a code step. What remains in sample 4 is the code
-map's error and not the latch's.
+map's error and not the latch's. The preamplifier's loads were first
+rhigh, which is outside the reference's device set, and are now rppd of
+the same resistance at 27 C. The figures above and in runs/mismatch were
+taken with the rhigh loads.
 
 **VREF spread after calibration.** VREF moves by 6.41 mV for each millivolt
 of offset left after calibration, read from the samples that were run with
