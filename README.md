@@ -115,29 +115,30 @@ codes down so that the low end of the final codes is reachable.
 
 ## 4. Results
 
-The figures below were printed by the CI run of commit 431f64e (.ci/run in
+The figures below were printed by the CI run of commit 08fe0e6 (.ci/run in
 a fresh clone with an empty HOME, which runs `signoff run` on
 signoff/aldref.toml and signoff/aldref_amp.toml) with ngspice-45, signoff
 1.6c and the kit's ihp-sg13g2 0.3.0. Every bench of the whole reference
 simulates the extracted aldref_amp with its trim DAC and the schematics of
 the other blocks. Rows with 30 samples use signoff's fixed seeds at tt. The
-table gives each row at the three corners.
+table gives each row at the three corners, each figure from the extracted
+amplifier with the other blocks as schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| vref_typ, vref_corners | 588 to 612 mV at tt, 570 to 630 mV | 599.20 mV | 600.75 mV | 597.28 mV | powerup |
+| vref_typ, vref_corners | 588 to 612 mV at tt, 570 to 630 mV | 601.66 mV | 603.18 mV | 599.78 mV | powerup |
 | ready_time | at most 40 us | 35.50 us | 35.50 us | 35.50 us | powerup |
-| ready_accuracy | at most 1 mV | 0.014 mV | 0.004 mV | 0.042 mV | powerup |
-| supply_current | at most 80 uA at tt | 27.2 uA | | | powerup |
-| offset_after_cal | at most 0.6 mV in every sample | 0.556 mV, worst of 30 | | | powerup |
-| vref_sigma | at most 2.667 mV | 2.47 mV over 30 samples | | | powerup |
-| tempco | at most 60 ppm/C | 13.8 ppm/C | 26.5 ppm/C | 6.8 ppm/C | tempco |
-| tempco_mismatch | at most 60 ppm/C in every sample | 43.2 ppm/C, worst of 30 | | | tempco |
-| phase_margin | at least 55 deg | 62.8 deg | 59.7 deg | 62.6 deg | loop |
-| psrr_dc | at least 45 dB | 62.3 dB | 54.9 dB | 67.8 dB | psrr |
-| psrr_1mhz (stretch) | at least 20 dB | 23.1 dB | 22.7 dB | 23.3 dB | psrr |
-| noise (stretch) | at most 200 uV | 446 uV, missed | 407 uV, missed | 510 uV, missed | noise |
-| startup_time | at most 20 us | 13.0 us | 14.9 us | 15.5 us | startup |
+| ready_accuracy | at most 1 mV | 0.025 mV | 0.007 mV | 0.063 mV | powerup |
+| supply_current | at most 80 uA at tt | 27.9 uA | | | powerup |
+| offset_after_cal | at most 0.6 mV in every sample | 0.286 mV, worst of 30 | | | powerup |
+| vref_sigma | at most 2.667 mV | 1.94 mV over 30 samples | | | powerup |
+| tempco | at most 60 ppm/C | 13.9 ppm/C | 26.7 ppm/C | 6.9 ppm/C | tempco |
+| tempco_mismatch | at most 60 ppm/C in every sample | 35.1 ppm/C, worst of 30 | | | tempco |
+| phase_margin | at least 55 deg | 60.8 deg | 60.3 deg | 63.1 deg | loop |
+| psrr_dc | at least 45 dB | 62.4 dB | 54.8 dB | 68.4 dB | psrr |
+| psrr_1mhz (stretch) | at least 20 dB | 23.0 dB | 22.7 dB | 23.1 dB | psrr |
+| noise (stretch) | at most 200 uV | 467 uV, missed | 448 uV, missed | 522 uV, missed | noise |
+| startup_time | at most 20 us | 13.2 us | 15.1 us | 15.6 us | startup |
 | startup_off | at most 10 nA | under 0.01 nA | under 0.01 nA | under 0.01 nA | startup |
 
 The temperature figures rest on VBE(T) of HBTs that run at about 10 nA an
@@ -156,11 +157,12 @@ latch, runs the plain six-bit search with the search unit and prints the
 input offset that remains with the found code.
 
 The table below gives its row as that CI run printed it. The configuration
-ended SIGNOFF PASS, with DRC, LVS and extraction passed (86,036 um2).
+ended SIGNOFF PASS, with DRC, LVS and extraction passed (86,695 um2), and
+the planted layout fault caught.
 
 | Row | Limit | tt | Bench |
 |---|---|---|---|
-| amp_offset_after_trim | at most 0.6 mV in every sample | 0.193 mV, worst of 30 (extracted) | amptrim |
+| amp_offset_after_trim | at most 0.6 mV in every sample | 0.225 mV, worst of 30 (extracted) | amptrim |
 
 Other recorded runs give the figures below. Each names its record under
 runs/, with the commit it ran on.
@@ -212,6 +214,14 @@ runs/ with the commit it ran on.
 
 Single benches run as `signoff sim signoff/aldref.toml BENCH --corner tt`.
 
+`signoff run` also applies the planted faults of tests/faults to copies of
+the project, and each must be caught. The table below lists them.
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| vref_leg_length: the VREF leg of the core mirror at L = 3 um | signoff/aldref.toml | psrr_dc at the three corners |
+| substrate_taps: rows without substrate or well ties | signoff/aldref_amp.toml | LU.b of layout/check_rules.py (make check-rules) |
+
 One powerup run at tt with the extracted amplifier took 171 s of CPU on one
 thread with nothing else running (194 s while three other simulations
 shared the machine), within its budget of 5 min. The CI run of commit 431f64e (.ci/run in a fresh clone with an
@@ -225,13 +235,12 @@ transients at a 5 ns step, take most of it (signoff/pending, tempco_cost).
 
 Every figure not yet met and every part not built yet is listed in
 signoff/pending with its reason, and `make test` prints the list. The main
-open items are the offset after calibration over mismatch at ss_cold
-(0.73 mV worst of the 23 samples that ran, runs/mismatch), a forced +12 mV
-offset at ss_cold that lies past the DAC's span there (runs/forced_offset),
-the noise stretch row, the small-signal operating point of the loop and
-noise benches, and the cost of the tempco bench. The model, the logic
-bench, the reset test, the flow, the planted faults and the buffered VREF
-output are not built yet.
+open items are the VREF sigma at ff_hot (2.29 mV over 30 samples against
+the 2.13 mV budget, which the core's own mismatch sets, runs/mismatch), the
+noise stretch row, the small-signal operating point of the loop and noise
+benches, and the loop's operating point at three cold crossings. The model,
+the logic bench, the reset test, the flow, the faults aimed at the model and
+the logic, and the buffered VREF output are not built yet.
 
 The design notes (doc/design_notes.md) keep each design failure met with
 its cause and fix, and the review table (doc/design_review.rst) gives each
