@@ -219,7 +219,8 @@ the project, and each must be caught. The table below lists them.
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| vref_leg_length: the VREF leg of the core mirror at L = 3 um | signoff/aldref.toml | psrr_dc at the three corners |
+| sense_ratio: the start-up's sense mirror 1:1 in place of 1:4 | signoff/aldref.toml | startup_time at the three corners |
+| vref_leg_length: the VREF leg of the core mirror at L = 3 um | signoff/aldref.toml | psrr_dc at tt and ss_cold; at ff_hot the faulted operating point fails, so it stands as a listed miss in signoff/pending |
 | substrate_taps: rows without substrate or well ties | signoff/aldref_amp.toml | LU.b of layout/check_rules.py (make check-rules) |
 
 One powerup run at tt with the extracted amplifier took 171 s of CPU on one

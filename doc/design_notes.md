@@ -251,8 +251,8 @@ span, and the VREF spread was 2.57 mV. Forced offsets on the nominal
 amplifier leave at most 0.41 mV there, so the error grows with the
 mismatch of a part that the search does not see in closed loop, most
 likely the latch's own offset divided by the first stage's gain in the
-half-cycle window, which is lower at -40 C. Not fixed yet (signoff/pending,
-mismatch_corners).
+half-cycle window, which is lower at -40 C. The next note confirms the
+latch as the cause and gives the fix.
 
 **Latch offset in the search.** Samples 4, 13 and 27 at ss_cold were rerun
 with N1, ND and the decisions saved (runs/mismatch/latch.txt, extracted
@@ -307,3 +307,13 @@ runs/tempco_cost compares the CPU time and the figures with the previous
 deck at the three corners and lists the 30 samples at tt. Q1 runs below
 the VBE of 0.65 V from which the kit validates npn13G2 at every point but
 -40 C, so the temperature figures rest on the model outside that range.
+
+**Planted circuit faults.** The VREF leg of the core mirror drawn at
+L = 3 um reads psrr_dc of 0.29 dB at tt and 0.26 dB at ss_cold, but with
+VREF pushed to the supply the transient operating point of psrr stopped at
+ff_hot in the CI run of 08fe0e6, and a crash counts as no catch. It stays
+as a listed miss. The sense mirror of the start-up drawn 1:1 is the fault
+that stands: the mirrored Q2 current never passes the keeper, the start-up
+never releases and VREF stays between 0.90 and 0.95 V, so startup_time
+reads 40 us at every corner. Its 1 ms ramp at ss_cold then runs about
+30 min, so each startup run is allowed 60 min.
