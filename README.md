@@ -60,7 +60,7 @@ printed it (`signoff sim signoff/aldref.toml mirror --corner tt` on commit
 | VREF | 0.599 V |
 | Core leg current | 3.90 uA each in M_A, M_B, M_REF, M_BIAS |
 | Stage-2 current | 8 uA (design value) |
-| Supply current | 27.2 uA (powerup) |
+| Supply current | 27.9 uA (powerup, CI run of 08fe0e6) |
 
 The blocks are one subcircuit a file in circuits/, as listed below.
 
@@ -70,7 +70,7 @@ The blocks are one subcircuit a file in circuits/, as listed below.
 | Start-up | aldref_startup.spice | R1-Q2 branch sense, level-stopped lv VG pull-down, stage-2 and sink hold-off |
 | Error amplifier | aldref_amp.spice | degenerated NMOS pair, PMOS mirror, stage 2, Cc, Rz (drawn) |
 | Trim DAC | aldref_trimdac.spice | 6-bit PMOS unit sources with held gates (C_U, 2 pF), steering, search unit and eight shift units (drawn) |
-| Latch | aldref_comp.spice | StrongARM with an SR latch |
+| Latch | aldref_comp.spice | static NMOS preamplifier with rppd loads, StrongARM, SR latch |
 | Switches | aldref_calsw.spice | C_HOLD (5 pF cap_cmim), S_OUT, S_12, S_RST, S_IN, S_SHORT |
 | Logic interface | aldref_digio.spice | buffers between the FSM and the switches |
 | Top level | aldref_top.spice | wiring only |
