@@ -60,7 +60,7 @@ printed it (`signoff sim signoff/aldref.toml mirror --corner tt` on commit
 | VREF | 0.599 V |
 | Core leg current | 3.90 uA each in M_A, M_B, M_REF, M_BIAS |
 | Stage-2 current | 8 uA (design value) |
-| Supply current | 27.9 uA (powerup, CI run of 08fe0e6) |
+| Supply current | 27.9 uA (powerup, CI run of f18f230) |
 
 The blocks are one subcircuit a file in circuits/, as listed below.
 
@@ -115,7 +115,7 @@ codes down so that the low end of the final codes is reachable.
 
 ## 4. Results
 
-The figures below were printed by the CI run of commit 08fe0e6 (.ci/run in
+The figures below were printed by the CI run of commit f18f230 (.ci/run in
 a fresh clone with an empty HOME, which runs `signoff run` on
 signoff/aldref.toml and signoff/aldref_amp.toml) with ngspice-45, signoff
 1.6c and the kit's ihp-sg13g2 0.3.0. Every bench of the whole reference
@@ -223,14 +223,15 @@ the project, and each must be caught. The table below lists them.
 | vref_leg_length: the VREF leg of the core mirror at L = 3 um | signoff/aldref.toml | psrr_dc at tt and ss_cold; at ff_hot the faulted operating point fails, so it stands as a listed miss in signoff/pending |
 | substrate_taps: rows without substrate or well ties | signoff/aldref_amp.toml | LU.b of layout/check_rules.py (make check-rules) |
 
-One powerup run at tt with the extracted amplifier took 171 s of CPU on one
-thread with nothing else running (194 s while three other simulations
-shared the machine), within its budget of 5 min. The CI run of commit 431f64e (.ci/run in a fresh clone with an
-empty HOME, nothing else running) took 79 min 22 s on eight cores and
-34,835 s of CPU, over the aim of 30 min and within the 120 min limit. The
-spec check of signoff/aldref.toml took 4160 s of it and that of
-signoff/aldref_amp.toml 585 s. The 33 tempco runs, each of twelve power-up
-transients at a 5 ns step, take most of it (signoff/pending, tempco_cost).
+One powerup run at tt with the extracted amplifier took 194 s of CPU on one
+thread (commit f18f230, while three other simulations shared the machine),
+within its budget of 5 min. The CI run of commit f18f230 (.ci/run in a
+fresh clone with an empty HOME, one other simulation running for 3 min of it) took
+73 min 8 s on eight cores and 22,558 s of CPU, over the aim of 30 min and within
+the 120 min limit. The spec check of signoff/aldref.toml took 1956 s of
+it and that of signoff/aldref_amp.toml 678 s. The planted fault
+sense_ratio takes most of the 1734 s of the faults check, in its start-up run at ss_cold that
+never releases.
 
 ## 6. Open items
 
