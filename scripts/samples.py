@@ -11,10 +11,10 @@ from pathlib import Path
 FIGURES = ("offset_before_mv", "offset_after_mv", "trim_code", "vref_mv")
 
 
-def figures(log):
+def figures(log, names=FIGURES):
     found = {}
     for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", log.read_text(errors="replace")):
-        if name in FIGURES:
+        if name in names:
             found[name] = value
     return found
 
