@@ -16,7 +16,7 @@
 * IREF draws 0.6 uA from the diode, 8.3 nA for each of its 72 units. The
 * pair bulk sits on VSS, so the balance input is the slope factor n (about
 * 1.13) times the source step, and the unit is cut below 9.5 nA to hold the
-* code step near 0.41 mV.
+* code step near 0.40 mV (runs/forced_offset).
 xmd    IREF  IREF  VDD  VDD  sg13_lv_pmos  w=1u  l=10u  m=72   ; same unit as the sources
 
 * ---------------------------------------------------------------- unit hold
