@@ -317,3 +317,16 @@ that stands: the mirrored Q2 current never passes the keeper, the start-up
 never releases and VREF stays between 0.90 and 0.95 V, so startup_time
 reads 40 us at every corner. Its 1 ms ramp at ss_cold then runs about
 30 min, so each startup run is allowed 60 min.
+
+**Larger mirror load for noise.** The stage-1 load xm3 and xm4 gives about
+76 % of the noise power at tt, mostly flicker. With the load and the ten
+stage-2 units at 8/2 um in place of 4/1 um the noise at tt fell from 455 to
+342 uV, but the larger gates on ND and X took the phase margin at tt from
+61.7 to 59.4 deg, under the 62 deg budget, and the noise was still over
+200 uV. The change was reverted (runs/noise_parts, attempt 1).
+
+**Loop at the cold crossings.** At ss, 1.08 V and -40 C the loop bench
+stops at the start of its transient operating point, with every core node
+at nan, before a ramp step is taken. A 5 ns step, a 30 us ramp and rshunt
+did not change this (runs/crossings/loop_attempts.txt). The cause is not
+found, and the case stays open.
