@@ -4,11 +4,12 @@
 * loop.sp    Bandgap loop gain by two-run injection at S_OUT
 * ============================================================================
 * The blocks are wired as in aldref_top, with VG cut between the switch
-* side (S_OUT and C_HOLD) and the core side for the injection.
+* side (S_OUT and C_HOLD) and the core side for the injection. The deck
+* runs through newton_op.py, which finds the power-up state and solves the
+* operating point by Newton from it.
 
 .include held_code.spice
 
-.param vdd  = 1.2
 .param code = 32
 
 vsup   vsrc  0    dc {vdd}
@@ -34,10 +35,6 @@ ccomp   comp  0     10f
 
 .control
 set wr_singlescale
-
-* Transient operating point with the supply ramped, as at power-up. Newton
-* from any guess can stall between the zero state and the operating one.
-optran 0 0 0 10n 50u 10u
 
 ac dec 12 0.5 50meg
 let vx = v(vgs)

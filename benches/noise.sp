@@ -10,7 +10,6 @@
 .include static_top.spice
 .include held_code.spice
 
-.param vdd  = 1.2
 .param code = 32
 
 vsup   vsrc  0    dc {vdd}  ac 1
@@ -25,10 +24,6 @@ xmload  0     vref  0  0  sg13_lv_nmos  w=10u  l=2u
 cready  ready 0     20f
 
 .control
-* Transient operating point with the supply ramped, as at power-up. Newton
-* from any guess can stall between the zero state and the operating one.
-optran 0 0 0 10n 50u 10u
-
 noise v(vref) vsup dec 20 10 1meg
 setplot noise2
 let noise_uv = onoise_total * 1e6

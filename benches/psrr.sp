@@ -7,7 +7,6 @@
 .include static_top.spice
 .include held_code.spice
 
-.param vdd  = 1.2
 .param code = 32
 
 vsup   vsrc  0    dc {vdd}  ac 1
@@ -22,21 +21,18 @@ xmload  0     vref  0  0  sg13_lv_nmos  w=10u  l=2u
 cready  ready 0     20f
 
 .control
-* Transient operating point with the supply ramped, as at power-up. Newton
-* from any guess can stall between the zero state and the operating one.
-optran 0 0 0 10n 50u 10u
-
-* ---------------------------------------------------------------- 1 MHz
-ac lin 1 1meg 1meg
-let psrr_1mhz_db = -db(v(vref))
+* ---------------------------------------------------------------- 1 Hz and 1 MHz
+ac dec 1 1 1meg
+let last = length(v(vref)) - 1
+let psrr_1mhz_db = -db(v(vref)[last])
+let psrr_1hz_db = -db(v(vref)[0])
 set psrr_1mhz = "$&psrr_1mhz_db"
+set psrr_1hz = "$&psrr_1hz_db"
 
 * ---------------------------------------------------------------- DC
-* From two operating points 10 mV either side of the supply. After the
-* transient operating point the npn13G2 small-signal values still carry the
-* last time step's junction charge terms (an Nx=8 device reads gpi 4.5 uS
-* instead of 0.75 nS), which makes .ac at low frequency read 10 to 30 dB off,
-* while the operating point itself is right.
+* From two operating points 10 mV either side of the supply, so the DC
+* figure holds the whole supply step and not only its linearisation. The
+* 1 Hz figure of .ac is printed beside it.
 let vnominal = @vsup[dc]
 let vlow     = vnominal - 0.01
 let vhigh    = vnominal + 0.01
@@ -56,7 +52,8 @@ let slope = (v(vref) - $vref_low) / (v(vdd) - $vdd_low)
 let psrr_dc_db = -20 * log10(abs(slope))
 let vref_mv = 1e3 * (v(vref) + $vref_low) / 2
 let psrr_1mhz_db = $psrr_1mhz
-print psrr_dc_db psrr_1mhz_db vref_mv
+let psrr_1hz_db = $psrr_1hz
+print psrr_dc_db psrr_1hz_db psrr_1mhz_db vref_mv
 .endc
 
 .end

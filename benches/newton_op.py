@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+# ============================================================================
+# newton_op.py    Run a bench deck on a Newton operating point
+# ============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+FALLBACK = "Transient op started"
+IGNORED_NODESET = "Nodeset on non-existent node"
+
+# Supply ramped over 10 us, 10 ns steps, 50 us in all: the power-up state
+STATE_CONTROL = """\
+.control
+optran 0 0 0 10n 50u 10u
+op
+listing e
+set filetype=ascii
+write state.raw all
+.endc
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- deck
+def split_deck(text, folder):
+    """Circuit lines and the control block of a deck, includes made absolute.
+
+    The title line and .end are dropped. A deck has exactly one .control
+    block, which runs only on the Newton operating point.
+    """
+    lines = text.split("\n")[1:]
+    circuit, control, inside = [], [], False
+    for line in lines:
+        word = line.strip().lower()
+        if word == ".control":
+            if control:
+                raise BenchError("the deck has more than one .control block")
+            inside = True
+        if inside:
+            control.append(line)
+        elif word != ".end":
+            circuit.append(absolute_include(line, folder))
+        if word == ".endc":
+            inside = False
+    if inside:
+        raise BenchError("the deck's .control block has no .endc")
+    if not control:
+        raise BenchError("the deck has no .control block")
+    return "\n".join(circuit), "\n".join(control)
+
+
+def absolute_include(line, folder):
+    match = re.match(r"(?i)^(\.include\s+)(['\"]?)([^'\"\s]+)\2\s*$", line.strip())
+    if not match or Path(match[3]).is_absolute():
+        return line
+    return f'{match[1]}"{(folder / match[3]).resolve()}"'
+
+
+def subcircuits(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def own_copies(circuit, netlist):
+    """Cells that the deck defines again beside the netlist under test."""
+    defined = subcircuits(circuit)
+    for path in re.findall(r'(?im)^\.include\s+"([^"]+)"', circuit):
+        defined |= subcircuits(Path(path).read_text())
+    return sorted(defined & subcircuits(netlist))
+
+
+# ---------------------------------------------------------------- state
+def read_raw(text):
+    """{vector name: value} of a one-point ASCII raw file."""
+    try:
+        count = int(re.search(r"(?m)^No\. Variables:\s*(\d+)", text)[1])
+        points = int(re.search(r"(?m)^No\. Points:\s*(\d+)", text)[1])
+        variables, values = text.split("\nVariables:\n", 1)[1].split("\nValues:\n", 1)
+        names = [line.split()[1] for line in variables.strip().split("\n")]
+    except (TypeError, IndexError, ValueError):
+        raise BenchError("the state record is not an ASCII raw file") from None
+    if points != 1:
+        raise BenchError(f"the state record holds {points} points, not one operating point")
+    words = values.split()
+    if len(names) != count or len(words) < count + 1:
+        raise BenchError("the state record is cut short")
+    try:
+        values = [float(word) for word in words[1:count + 1]]
+    except ValueError:
+        raise BenchError("the state record holds a value that is not a number") from None
+    return dict(zip(names, values))
+
+
+def bipolar_nodes(listing):
+    """Every node on a bipolar device line of ngspice's expanded listing."""
+    nodes = set()
+    for name, rest in re.findall(r"(?im)^\s*\d+\s*:\s*(q\S*)\s+(.*)$", listing):
+        nodes.update(word.lower() for word in rest.split()[:5])
+    return nodes
+
+
+def nodesets(state, free=(), digits=12):
+    """.nodeset lines for the state's node voltages.
+
+    Device-internal nodes can't be set. Nodes on a bipolar device are left
+    free as well: pinned while VBIC starts its junctions at their critical
+    voltage, the internal nodes of the diode-connected core HBTs run away at
+    ff_hot with bcs HBTs, and Newton never returns.
+    """
+    lines = []
+    for name, value in state.items():
+        match = re.fullmatch(r"v\((.+)\)", name, re.I)
+        if not match or "#" in match[1] or match[1].lower() in free:
+            continue
+        lines.append(f".nodeset v({match[1]})={value:.{digits}g}")
+    if not lines:
+        raise BenchError("the state record holds no node voltage")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- runs
+def ngspice(deck, folder, log):
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice stopped with exit code {done.returncode} on {deck.name}; see {log}")
+    return text
+
+
+def corner_params(environment):
+    """Parameters that the corner sets in the header: vdd and the corner's own."""
+    known = {"SEED", "CAP", "HBT", "DIR", "CORNER", "HEADER", "PROCESS", "TEMP", "RES", "NETLIST"}
+    return {key[8:].lower() for key in environment if key.startswith("SIGNOFF_") and key[8:] not in known}
+
+
+def redefined(circuit, params):
+    """Corner parameters that the deck sets again, which would override the corner."""
+    names = set()
+    for line in re.findall(r"(?im)^\s*\.param\s+(.*)$", circuit):
+        names.update(name.lower() for name in re.findall(r"(\w+)\s*=", line))
+    return sorted(names & params)
+
+
+def run(deck_path, environment):
+    deck_path = Path(deck_path)
+    folder = Path(environment["SIGNOFF_DIR"])
+    header = Path(environment["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
+    circuit, control = split_deck(deck_path.read_text(), deck_path.resolve().parent)
+    copies = own_copies(circuit, netlist.read_text())
+    if copies:
+        raise BenchError(f"the deck defines its own copy of {', '.join(copies)}")
+    overridden = redefined(circuit, corner_params(environment))
+    if overridden:
+        raise BenchError(f"the deck sets {', '.join(overridden)}, which the corner sets")
+    top = f'.include "{header}"\n.include "{netlist}"\n{circuit}\n'
+
+    # state
+    state_deck = folder / "state.sp"
+    state_deck.write_text(f"* {deck_path.stem} power-up state\n{top}{STATE_CONTROL}.end\n")
+    state_log = ngspice(state_deck, folder, folder / "state.log")
+    if "Transient op finished successfully" not in state_log:
+        raise BenchError(f"the power-up state did not settle; see {folder / 'state.log'}")
+    raw = folder / "state.raw"
+    if not raw.exists():
+        raise BenchError(f"the state run wrote no state.raw; see {folder / 'state.log'}")
+    (folder / "nodesets.spice").write_text(nodesets(read_raw(raw.read_text()), bipolar_nodes(state_log)))
+
+    # small signal
+    newton_deck = folder / "newton.sp"
+    newton_deck.write_text(f"* {deck_path.stem} on a Newton operating point\n{top}"
+                           f'.include "{folder / "nodesets.spice"}"\n{control}\n.end\n')
+    text = ngspice(newton_deck, folder, folder / "newton.log")
+    if FALLBACK in text:
+        raise BenchError(f"Newton, gmin and source stepping failed and ngspice fell back to its transient operating point; see {folder / 'newton.log'}")
+    if IGNORED_NODESET in text:
+        raise BenchError(f"ngspice ignored a nodeset; see {folder / 'newton.log'}")
+    return text
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: newton_op.py DECK", file=sys.stderr)
+        return 2
+    try:
+        text = run(argv[1], os.environ)
+    except (BenchError, KeyError, OSError) as error:
+        print(f"newton_op: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
