@@ -12,7 +12,8 @@
 
 .param code = 32
 
-vsup   vsrc  0    dc {vdd}
+* ramp for the power-up state only
+vsup   vsrc  0    dc {vdd}  pwl(0 0 10u {vdd})
 rsup   vsrc  vdd  1
 
 * ---------------------------------------------------------------- reference

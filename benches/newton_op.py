@@ -13,10 +13,20 @@ FALLBACK = "Transient op started"
 IGNORED_NODESET = "Nodeset on non-existent node"
 
 # Supply ramped over 10 us, 10 ns steps, 50 us in all: the power-up state
-STATE_CONTROL = """\
+OPTRAN_CONTROL = """\
 .control
 optran 0 0 0 10n 50u 10u
 op
+listing e
+set filetype=ascii
+write state.raw all
+.endc
+"""
+
+# The deck's own supply ramp from the zero state, last 0.1 us kept
+POWERUP_CONTROL = """\
+.control
+tran 5n 50u 49.9u uic
 listing e
 set filetype=ascii
 write state.raw all
@@ -77,7 +87,7 @@ def own_copies(circuit, netlist):
 
 # ---------------------------------------------------------------- state
 def read_raw(text):
-    """{vector name: value} of a one-point ASCII raw file."""
+    """{vector name: value} at the last point of an ASCII raw file."""
     try:
         count = int(re.search(r"(?m)^No\. Variables:\s*(\d+)", text)[1])
         points = int(re.search(r"(?m)^No\. Points:\s*(\d+)", text)[1])
@@ -85,16 +95,14 @@ def read_raw(text):
         names = [line.split()[1] for line in variables.strip().split("\n")]
     except (TypeError, IndexError, ValueError):
         raise BenchError("the state record is not an ASCII raw file") from None
-    if points != 1:
-        raise BenchError(f"the state record holds {points} points, not one operating point")
     words = values.split()
-    if len(names) != count or len(words) < count + 1:
-        raise BenchError("the state record is cut short")
+    if points < 1 or len(names) != count or len(words) != points * (count + 1):
+        raise BenchError("the state record is cut short or holds more than its header says")
     try:
-        values = [float(word) for word in words[1:count + 1]]
+        last = [float(word) for word in words[-count:]]
     except ValueError:
         raise BenchError("the state record holds a value that is not a number") from None
-    return dict(zip(names, values))
+    return dict(zip(names, last))
 
 
 def bipolar_nodes(listing):
@@ -125,6 +133,15 @@ def nodesets(state, free=(), digits=12):
 
 
 # ---------------------------------------------------------------- runs
+def state(folder, name, top, control, title):
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {title} power-up state\n{top}{control}.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    return text if done.returncode == 0 else ""
+
+
 def ngspice(deck, folder, log):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
@@ -163,15 +180,20 @@ def run(deck_path, environment):
     top = f'.include "{header}"\n.include "{netlist}"\n{circuit}\n'
 
     # state
-    state_deck = folder / "state.sp"
-    state_deck.write_text(f"* {deck_path.stem} power-up state\n{top}{STATE_CONTROL}.end\n")
-    state_log = ngspice(state_deck, folder, folder / "state.log")
-    if "Transient op finished successfully" not in state_log:
-        raise BenchError(f"the power-up state did not settle; see {folder / 'state.log'}")
+    # ngspice's transient operating point is the cheaper state. Where it
+    # fails at its first step, as at ss, -40 C with typical passives, the
+    # deck's own supply ramp is run from the zero state instead.
     raw = folder / "state.raw"
+    state_log = state(folder, "state", top, OPTRAN_CONTROL, deck_path.stem)
+    if "Transient op finished successfully" not in state_log:
+        raw.unlink(missing_ok=True)
+        state_log = state(folder, "powerup", top, POWERUP_CONTROL, deck_path.stem)
     if not raw.exists():
-        raise BenchError(f"the state run wrote no state.raw; see {folder / 'state.log'}")
-    (folder / "nodesets.spice").write_text(nodesets(read_raw(raw.read_text()), bipolar_nodes(state_log)))
+        raise BenchError(f"no power-up state was found; see {folder / 'state.log'} and {folder / 'powerup.log'}")
+    values = read_raw(raw.read_text())
+    if values.get("time", 50e-6) < 49.9e-6:
+        raise BenchError(f"the power-up transient stopped at {values['time'] * 1e6:.2f} us; see {folder / 'powerup.log'}")
+    (folder / "nodesets.spice").write_text(nodesets(values, bipolar_nodes(state_log)))
 
     # small signal
     newton_deck = folder / "newton.sp"

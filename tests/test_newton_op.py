@@ -39,9 +39,16 @@ class StateRecord(unittest.TestCase):
         with self.assertRaises(newton_op.BenchError):
             newton_op.read_raw(self.raw.replace("Values:", "Numbers:"))
 
-    def test_sweep_is_refused(self):
+    def test_last_point_of_a_transient(self):
+        second = self.raw.split("Values:\n")[1].replace(" 0\t\t1.32", " 1\t\t1.31").replace("5.9719", "5.9801")
+        state = newton_op.read_raw(self.raw.replace("No. Points: 1", "No. Points: 2") + second)
+        self.assertAlmostEqual(state["v(vsrc)"], 1.31, places=12)
+        self.assertAlmostEqual(state["v(vref)"], 0.59801314921, places=12)
+
+    def test_more_points_than_the_header_fails(self):
+        second = self.raw.split("Values:\n")[1]
         with self.assertRaises(newton_op.BenchError):
-            newton_op.read_raw(self.raw.replace("No. Points: 1", "No. Points: 2"))
+            newton_op.read_raw(self.raw + second)
 
 
 # ---------------------------------------------------------------- nodesets
@@ -106,22 +113,26 @@ FAKE_NGSPICE = """\
 #!/bin/sh
 case "$2" in
 state.sp)
-    cp "{raw}" state.raw
-    cat "{listing}"
-    echo "Note: Transient op finished successfully" ;;
+    {state} ;;
+powerup.sp)
+    {powerup} ;;
 newton.sp)
     {newton} ;;
 esac
 """
+OPTRAN_PASSES = 'cp "{raw}" state.raw; cat "{listing}"; echo "Note: Transient op finished successfully"'
+OPTRAN_FAILS = 'echo "Error: Transient op failed, timestep too small"'
+POWERUP_PASSES = 'cp "{raw}" state.raw; cat "{listing}"'
 
 
 class Runs(unittest.TestCase):
-    def run_with(self, newton):
+    def run_with(self, newton, state=OPTRAN_PASSES, powerup=POWERUP_PASSES):
         work = Path(tempfile.mkdtemp())
         bin_folder = work / "bin"
         bin_folder.mkdir()
         fake = bin_folder / "ngspice"
-        fake.write_text(FAKE_NGSPICE.format(raw=CASES / "newton_state.txt", listing=CASES / "newton_listing.txt", newton=newton))
+        files = {"raw": CASES / "newton_state.txt", "listing": CASES / "newton_listing.txt"}
+        fake.write_text(FAKE_NGSPICE.format(state=state.format(**files), powerup=powerup.format(**files), newton=newton))
         fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
         deck = work / "bench.sp"
         deck.write_text(Deck.deck)
@@ -142,6 +153,21 @@ class Runs(unittest.TestCase):
         self.assertIn("pm_deg = 61.2", text)
         self.assertIn(".nodeset v(vref)=0.59719314921", (work / "nodesets.spice").read_text())
         self.assertIn('.include "' + str(work / "nodesets.spice") + '"', (work / "newton.sp").read_text())
+
+    def test_powerup_state_where_optran_fails(self):
+        text, work = self.run_with('echo "pm_deg = 61.2"', OPTRAN_FAILS)
+        self.assertIn("pm_deg = 61.2", text)
+        self.assertTrue((work / "powerup.log").exists())
+        self.assertIn(".nodeset v(vref)=0.59719314921", (work / "nodesets.spice").read_text())
+
+    def test_no_state_fails(self):
+        with self.assertRaises(newton_op.BenchError):
+            self.run_with('echo "pm_deg = 61.2"', OPTRAN_FAILS, 'echo "Error: timestep too small"')
+
+    def test_powerup_cut_short_fails(self):
+        cut = f'cp "{CASES / "newton_state_cut.txt"}" state.raw; cat "{{listing}}"'
+        with self.assertRaises(newton_op.BenchError):
+            self.run_with('echo "pm_deg = 61.2"', OPTRAN_FAILS, cut)
 
     def test_fallback_fails(self):
         with self.assertRaises(newton_op.BenchError):
