@@ -133,6 +133,12 @@ def nodesets(state, free=(), digits=12):
 
 
 # ---------------------------------------------------------------- runs
+def powered(values, vdd):
+    """True when some node of the state sits within 2 % of the supply."""
+    levels = [value for name, value in values.items() if name.lower().startswith("v(")]
+    return bool(levels) and max(levels) > 0.98 * vdd
+
+
 def state(folder, name, top, control, title):
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {title} power-up state\n{top}{control}.end\n")
@@ -181,18 +187,23 @@ def run(deck_path, environment):
 
     # state
     # ngspice's transient operating point is the cheaper state. Where it
-    # fails at its first step, as at ss, -40 C with typical passives, the
-    # deck's own supply ramp is run from the zero state instead.
+    # fails at its first step, as at ss, -40 C with typical passives, or
+    # reports success with the supply still at 0 V, the deck's own supply
+    # ramp is run from the zero state instead.
     raw = folder / "state.raw"
+    vdd = float(environment["SIGNOFF_VDD"])
     state_log = state(folder, "state", top, OPTRAN_CONTROL, deck_path.stem)
-    if "Transient op finished successfully" not in state_log:
+    values = read_raw(raw.read_text()) if "Transient op finished successfully" in state_log and raw.exists() else {}
+    if not powered(values, vdd):
         raw.unlink(missing_ok=True)
         state_log = state(folder, "powerup", top, POWERUP_CONTROL, deck_path.stem)
-    if not raw.exists():
-        raise BenchError(f"no power-up state was found; see {folder / 'state.log'} and {folder / 'powerup.log'}")
-    values = read_raw(raw.read_text())
-    if values.get("time", 50e-6) < 49.9e-6:
-        raise BenchError(f"the power-up transient stopped at {values['time'] * 1e6:.2f} us; see {folder / 'powerup.log'}")
+        if not raw.exists():
+            raise BenchError(f"no power-up state was found; see {folder / 'state.log'} and {folder / 'powerup.log'}")
+        values = read_raw(raw.read_text())
+        if values.get("time", 0) < 49.9e-6:
+            raise BenchError(f"the power-up transient stopped short of 50 us; see {folder / 'powerup.log'}")
+        if not powered(values, vdd):
+            raise BenchError(f"no node of the power-up state reaches the supply; see {folder / 'powerup.log'}")
     (folder / "nodesets.spice").write_text(nodesets(values, bipolar_nodes(state_log)))
 
     # small signal

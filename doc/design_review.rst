@@ -223,3 +223,34 @@ runs with the drawn aldref_amp and the schematics of the other blocks.
      - The mirror bench prints the g_ds difference; psrr_dc is now read
        from two operating points and meets 45 dB at every corner.
      - mirror and psrr at every corner
+
+3. Findings on the corners and the drawn amplifier
+--------------------------------------------------
+
+The design with its corners closed and its amplifier drawn was read again,
+and the sequence was worked through at its limits, errors and mode changes.
+The table below gives each finding that this revision covers, with its fix
+and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - F2
+     - loop, noise and the 1 MHz psrr figure ran .ac and .noise after the
+       transient operating point, whose npn13G2 small-signal values keep
+       the last time step's junction-charge terms. On a Newton operating
+       point the phase margin read 59.3 deg at tt and 57.7 deg at ss_cold
+       against 60.8 and 60.3 deg, and Newton failed at ff_hot.
+     - benches/newton_op.py takes the power-up state, sets every node
+       voltage except those of bipolar devices as a nodeset, solves the
+       operating point by Newton and fails the bench on ngspice's
+       transient fallback. Pinned HBT nodes were the cause of the ff_hot
+       failure (design notes, section 5).
+     - loop, noise and psrr at every corner in CI;
+       tests/test_newton_op.py; loop at the five crossings
+       (runs/crossings/loop_newton.txt)

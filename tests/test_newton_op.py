@@ -122,7 +122,8 @@ esac
 """
 OPTRAN_PASSES = 'cp "{raw}" state.raw; cat "{listing}"; echo "Note: Transient op finished successfully"'
 OPTRAN_FAILS = 'echo "Error: Transient op failed, timestep too small"'
-POWERUP_PASSES = 'cp "{raw}" state.raw; cat "{listing}"'
+POWERUP_PASSES = 'cp "{powerup}" state.raw; cat "{listing}"'
+OPTRAN_UNPOWERED = 'cp "{unpowered}" state.raw; cat "{listing}"; echo "Note: Transient op finished successfully"'
 
 
 class Runs(unittest.TestCase):
@@ -131,7 +132,8 @@ class Runs(unittest.TestCase):
         bin_folder = work / "bin"
         bin_folder.mkdir()
         fake = bin_folder / "ngspice"
-        files = {"raw": CASES / "newton_state.txt", "listing": CASES / "newton_listing.txt"}
+        files = {"raw": CASES / "newton_state.txt", "listing": CASES / "newton_listing.txt",
+                 "powerup": CASES / "newton_powerup.txt", "unpowered": CASES / "newton_unpowered.txt"}
         fake.write_text(FAKE_NGSPICE.format(state=state.format(**files), powerup=powerup.format(**files), newton=newton))
         fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
         deck = work / "bench.sp"
@@ -157,8 +159,15 @@ class Runs(unittest.TestCase):
     def test_powerup_state_where_optran_fails(self):
         text, work = self.run_with('echo "pm_deg = 61.2"', OPTRAN_FAILS)
         self.assertIn("pm_deg = 61.2", text)
-        self.assertTrue((work / "powerup.log").exists())
-        self.assertIn(".nodeset v(vref)=0.59719314921", (work / "nodesets.spice").read_text())
+        self.assertIn(".nodeset v(vref)=0.599107033209", (work / "nodesets.spice").read_text())
+
+    def test_powerup_state_where_optran_ends_unpowered(self):
+        text, work = self.run_with('echo "pm_deg = 61.2"', OPTRAN_UNPOWERED)
+        self.assertIn(".nodeset v(vref)=0.599107033209", (work / "nodesets.spice").read_text())
+
+    def test_unpowered_state_fails(self):
+        with self.assertRaises(newton_op.BenchError):
+            self.run_with('echo "pm_deg = 61.2"', OPTRAN_UNPOWERED, OPTRAN_UNPOWERED)
 
     def test_no_state_fails(self):
         with self.assertRaises(newton_op.BenchError):

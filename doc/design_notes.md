@@ -136,9 +136,10 @@ at -3 and -9 mV, which is what brings the worst residuals near 0.46 mV.
 nodeset stalled between the zero state and the operating one, and gmin and
 source stepping took minutes or failed at ss_cold and ff_hot. Nodesets on
 the high-gain nodes made it worse. The small-signal benches (loop, psrr,
-noise) now find their operating point by ngspice's transient operating
-point with the supply ramped over 10 us, as at power-up. Three details
-matter. A step of 10 ns is needed, because at 20 ns and above the transient
+noise) then found their operating point by ngspice's transient operating
+point with the supply ramped over 10 us, as at power-up, and they now take
+that state only as the start of a Newton solution (see the last note of this
+section). Three details matter. A step of 10 ns is needed, because at 20 ns and above the transient
 operating point stalled. An op that starts with a Newton iteration after a
 transient one lands in a state with every source at zero, so every op in a
 bench is a transient one. With aldref_digio in the netlist the transient
@@ -219,8 +220,8 @@ still run .ac and .noise after optran: at tt the phase margin reads 59.7,
 62.6, 64.4 and 63.5 deg and the noise 423, 475, 522 and 480 uV for optran
 steps of 1, 10, 100 and 400 ns, and steps of 2 us and 10 us stop with a time
 step too small. A plain Newton operating point fails on this netlist, with
-and without nodesets, so those two figures carry this spread until a clean
-small-signal operating point is found.
+and without nodesets, so those two figures carried this spread until the
+Newton operating point of the last note of this section replaced it.
 
 **Seeded operating points for the temperature bench.** Taking each tempco
 point after the first power-up from an operating point seeded by .nodeset
@@ -330,3 +331,32 @@ stops at the start of its transient operating point, with every core node
 at nan, before a ramp step is taken. A 5 ns step, a 30 us ramp and rshunt
 did not change this (runs/crossings/loop_attempts.txt). The cause is not
 found, and the case stays open.
+
+**Newton operating point from the power-up state.** Newton from .nodeset
+lines holding every node voltage of the transient operating point converged
+at tt and ss_cold but not at ff_hot, where gmin and source stepping then met
+singular matrices at rppd internal nodes and in the start-up's R_L string
+and ngspice fell back to its transient operating point. The core alone,
+with VG held by a source, showed the cause: Newton converged with no
+nodeset and failed with the nodesets, with singular matrices at the
+internal collector and base nodes of the Q2 HBTs. A nodeset pins its node
+through the first iterations while VBIC starts every junction at its
+critical voltage, and the internal nodes of 200 diode-connected HBTs on a
+pinned node run away. The same loop converged at 40 C, at 85 C with typical
+HBTs, and at tt, so it takes ff, a hot die and bcs HBTs. benches/newton_op.py
+now leaves every node of a bipolar device free (A, QC and the start-up's PD,
+with the HBTs' own substrate and thermal nodes), sets every other node
+voltage of the power-up state, and fails the bench when ngspice falls back
+to its transient operating point. loop, noise and psrr converge by plain
+Newton at tt, ss_cold and ff_hot. At ss_cold_typ, ff_cold_high and
+ss_cold_bcs the transient operating point itself fails at its first step
+(runs/crossings/loop_attempts.txt), so the state there comes from the
+deck's own 10 us supply ramp run from the zero state, about 6 min of CPU
+against 1 min. At ff_hot_wcs plain Newton still stops on a singular matrix
+in the R3 string and source stepping finds the operating point, which is a
+DC solution all the same but costs about 3 min a small-signal analysis.
+On this operating point the phase margin reads 59.3 deg at tt, 57.7 deg at
+ss_cold and 59.6 deg at ff_hot (loop, commit 6adf3c7), 1.5 to 2.6 deg below
+the transient-operating-point figures, and psrr's .ac at 1 Hz agrees with
+its two operating points within 0.6 dB at ss_cold and ff_hot (54.95 against
+54.83 dB, 68.73 against 68.19 dB), where .ac had read 10 dB low before.
