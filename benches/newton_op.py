@@ -134,8 +134,14 @@ def nodesets(state, free=(), digits=12):
 
 # ---------------------------------------------------------------- runs
 def powered(values, vdd):
-    """True when some node of the state sits within 2 % of the supply."""
-    levels = [value for name, value in values.items() if name.lower().startswith("v(")]
+    """True when some node inside the cells sits within 2 % of the supply.
+
+    Nodes of the bench itself don't count: a transient operating point was
+    seen to end with the source's own node at 1.2 V and VDD behind its
+    1 ohm at 0 V. The latch's precharged nodes are at the supply in every
+    good state.
+    """
+    levels = [value for name, value in values.items() if re.fullmatch(r"v\([^#]*\.[^#]*\)", name, re.I)]
     return bool(levels) and max(levels) > 0.98 * vdd
 
 

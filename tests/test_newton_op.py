@@ -23,7 +23,7 @@ class StateRecord(unittest.TestCase):
 
     def test_values(self):
         state = newton_op.read_raw(self.raw)
-        self.assertEqual(len(state), 6)
+        self.assertEqual(len(state), 7)
         self.assertAlmostEqual(state["v(a)"], 0.4345701975259498, places=15)
         self.assertAlmostEqual(state["i(vsup)"], -2.79e-5, places=12)
 
@@ -62,7 +62,7 @@ class Nodesets(unittest.TestCase):
 
     def test_bipolar_and_internal_nodes_left_free(self):
         lines = newton_op.nodesets(self.state, self.free).split("\n")
-        self.assertEqual(lines[:-1], [".nodeset v(vsrc)=1.32", ".nodeset v(vref)=0.59719314921"])
+        self.assertEqual(lines[:-1], [".nodeset v(vsrc)=1.32", ".nodeset v(vref)=0.59719314921", ".nodeset v(xcomp.xp)=1.31996763251"])
 
     def test_every_node_voltage_without_bipolars(self):
         text = newton_op.nodesets(self.state)
