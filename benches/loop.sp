@@ -12,8 +12,7 @@
 
 .param code = 32
 
-* ramp for the power-up state only
-vsup   vsrc  0    dc {vdd}  pwl(0 0 10u {vdd})
+vsup   vsrc  0    dc {vdd}
 rsup   vsrc  vdd  1
 
 * ---------------------------------------------------------------- reference

@@ -23,7 +23,7 @@ write state.raw all
 .endc
 """
 
-# The deck's own supply ramp from the zero state, last 0.1 us kept
+# A 10 us ramp on the deck's source vsup from the zero state, last 0.1 us kept
 POWERUP_CONTROL = """\
 .control
 tran 5n 50u 49.9u uic
@@ -133,16 +133,26 @@ def nodesets(state, free=(), digits=12):
 
 
 # ---------------------------------------------------------------- runs
-def powered(values, vdd):
-    """True when some node inside the cells sits within 2 % of the supply.
+def ramped(circuit):
+    """The circuit with a 10 us ramp on its supply source vsup.
 
-    Nodes of the bench itself don't count: a transient operating point was
-    seen to end with the source's own node at 1.2 V and VDD behind its
-    1 ohm at 0 V. The latch's precharged nodes are at the supply in every
-    good state.
+    Only the power-up run gets it. With a transient function on vsup the
+    transient operating point ends at the ramp's first value, 0 V.
     """
-    levels = [value for name, value in values.items() if re.fullmatch(r"v\([^#]*\.[^#]*\)", name, re.I)]
-    return bool(levels) and max(levels) > 0.98 * vdd
+    ramp, count = re.subn(r"(?im)^(vsup\s.*?)\s*$", r"\1  pwl(0 0 10u {vdd})", circuit, count=1)
+    if not count:
+        raise BenchError("the deck has no supply source vsup to ramp")
+    return ramp
+
+
+def powered(values, vdd):
+    """True when the cells' supply node vdd sits within 2 % of the supply.
+
+    A transient operating point was seen to end with the supply source at
+    its ramp's first value, 0 V, and report success.
+    """
+    level = values.get("v(vdd)")
+    return level is not None and abs(level - vdd) < 0.02 * vdd
 
 
 def state(folder, name, top, control, title):
@@ -194,15 +204,15 @@ def run(deck_path, environment):
     # state
     # ngspice's transient operating point is the cheaper state. Where it
     # fails at its first step, as at ss, -40 C with typical passives, or
-    # reports success with the supply still at 0 V, the deck's own supply
-    # ramp is run from the zero state instead.
+    # reports success with vdd still at 0 V, the supply is ramped from the
+    # zero state instead.
     raw = folder / "state.raw"
     vdd = float(environment["SIGNOFF_VDD"])
     state_log = state(folder, "state", top, OPTRAN_CONTROL, deck_path.stem)
     values = read_raw(raw.read_text()) if "Transient op finished successfully" in state_log and raw.exists() else {}
     if not powered(values, vdd):
         raw.unlink(missing_ok=True)
-        state_log = state(folder, "powerup", top, POWERUP_CONTROL, deck_path.stem)
+        state_log = state(folder, "powerup", ramped(top), POWERUP_CONTROL, deck_path.stem)
         if not raw.exists():
             raise BenchError(f"no power-up state was found; see {folder / 'state.log'} and {folder / 'powerup.log'}")
         values = read_raw(raw.read_text())

@@ -12,8 +12,7 @@
 
 .param code = 32
 
-* ramp for the power-up state only
-vsup   vsrc  0    dc {vdd}  ac 1  pwl(0 0 10u {vdd})
+vsup   vsrc  0    dc {vdd}  ac 1
 rsup   vsrc  vdd  1
 
 xtop   vdd 0 vref ready comp t0 t1 t2 t3 t4 t5

@@ -42,7 +42,7 @@ class StateRecord(unittest.TestCase):
     def test_last_point_of_a_transient(self):
         second = self.raw.split("Values:\n")[1].replace(" 0\t\t1.32", " 1\t\t1.31").replace("5.9719", "5.9801")
         state = newton_op.read_raw(self.raw.replace("No. Points: 1", "No. Points: 2") + second)
-        self.assertAlmostEqual(state["v(vsrc)"], 1.31, places=12)
+        self.assertAlmostEqual(state["v(vdd)"], 1.31, places=12)
         self.assertAlmostEqual(state["v(vref)"], 0.59801314921, places=12)
 
     def test_more_points_than_the_header_fails(self):
@@ -62,7 +62,7 @@ class Nodesets(unittest.TestCase):
 
     def test_bipolar_and_internal_nodes_left_free(self):
         lines = newton_op.nodesets(self.state, self.free).split("\n")
-        self.assertEqual(lines[:-1], [".nodeset v(vsrc)=1.32", ".nodeset v(vref)=0.59719314921", ".nodeset v(xcomp.xp)=1.31996763251"])
+        self.assertEqual(lines[:-1], [".nodeset v(vdd)=1.32", ".nodeset v(vref)=0.59719314921", ".nodeset v(xcomp.xp)=1.31996763251"])
 
     def test_every_node_voltage_without_bipolars(self):
         text = newton_op.nodesets(self.state)
@@ -100,6 +100,15 @@ class Deck(unittest.TestCase):
     def test_two_controls_fail(self):
         with self.assertRaises(newton_op.BenchError):
             newton_op.split_deck(self.deck.replace(".end\n", ".control\nop\n.endc\n.end\n"), Path("."))
+
+    def test_supply_ramp_for_the_powerup_run(self):
+        circuit, _ = newton_op.split_deck(self.deck, Path("/project/benches"))
+        self.assertIn("vsup vdd 0 dc {vdd}  pwl(0 0 10u {vdd})", newton_op.ramped(circuit))
+        self.assertNotIn("pwl", circuit)
+
+    def test_no_supply_source_fails(self):
+        with self.assertRaises(newton_op.BenchError):
+            newton_op.ramped("vdd1 vdd 0 dc {vdd}\n")
 
     def test_corner_parameter_set_again(self):
         params = newton_op.corner_params({"SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_DIR": "/tmp"})
@@ -142,7 +151,7 @@ class Runs(unittest.TestCase):
         (work / "header.spice").write_text(".param vdd=1.2\n")
         (work / "cells.spice").write_text(".subckt aldref_core a b\n.ends\n")
         environment = {"SIGNOFF_DIR": str(work), "SIGNOFF_HEADER": str(work / "header.spice"),
-                       "SIGNOFF_NETLIST": str(work / "cells.spice"), "SIGNOFF_VDD": "1.2"}
+                       "SIGNOFF_NETLIST": str(work / "cells.spice"), "SIGNOFF_VDD": "1.32"}
         path = os.environ["PATH"]
         os.environ["PATH"] = f"{bin_folder}:{path}"
         try:
