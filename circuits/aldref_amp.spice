@@ -74,7 +74,9 @@ xdac   VDD VSS IDAC S1 S2 TAIL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH
 xm6    VOUT   X      VDD  VDD  sg13_lv_pmos  w=4u  l=1u  m=10
 
 * Miller network, X to VOUT
-xrz    X      NZ     VSS  rppd      w=1u   l=38u      ; 10 kohm
+* Rz puts the zero near the output pole, about 0.55 MHz with gm6 and the
+* 37 pF of VG: 1/(2 pi Cc (Rz - 1/gm6)) with 1/gm6 near 6.4 kohm.
+xrz    X      NZ     VSS  rppd      w=1u   l=152u     ; 40 kohm, drawn as 4 x 38 um
 xcc    NZ     VOUT   cap_cmim       w=75u  l=75u      ; 8.4 pF
 
 .ends aldref_amp

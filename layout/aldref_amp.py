@@ -372,7 +372,15 @@ def build(widths=None):
     r2b = row.resistor("1u", "41.5u", "S2", None)
     r1b = row.resistor("1u", "41.5u", "TAIL", None)
     dummy_b = row.resistor("1u", "41.5u", "VSS", None)
-    rz = row.resistor("1u", "38u", "X", "NZ")
+    # R_Z is four 38 um strips in series from X to NZ, which LVS merges into
+    # the schematic's one 152 um resistor.
+    rz = [row.resistor("1u", "38u", "X", None)]
+    rz += [row.resistor("1u", "38u", None, None) for _ in range(2)]
+    rz += [row.resistor("1u", "38u", "NZ", None)]
+    for index in range(3):
+        end = 1 if index % 2 == 0 else 0
+        a, b = rz[index][end], rz[index + 1][end]
+        d.rect("Metal1", a.left, a.bottom, b.right, a.top)
     dummy_c = row.resistor("1u", "38u", "VSS", None)
     for low, high in (dummy_a, dummy_b, dummy_c):
         d.rect("Metal1", low.xc - 0.08, low.bottom, low.xc + 0.08, high.top)
