@@ -12,6 +12,7 @@ ROOT=$(pwd)
 WORK=$ROOT/build/runs/noise_parts
 HERE=$ROOT/runs/noise_parts
 COMMIT="$(git rev-parse --short HEAD)$(git diff --quiet -- circuits benches rtl signoff layout || echo ' with uncommitted changes')"
+KIT=$(sed -n 's/^## \[\(.*\)\] - \(.*\)$/\1 \2/p' "$PDK_ROOT/ihp-sg13g2/CHANGELOG.md" | head -1)
 
 rm -rf "$WORK"
 mkdir -p "$WORK/project/build"
@@ -22,7 +23,7 @@ cp -r build/cosim build/gds "$WORK/project/build/"
 
 {
     echo "# noise bench at tt, extracted aldref_amp, schematic of the other blocks, every generator integrated"
-    echo "# commit $COMMIT, $(ngspice -v | sed -n 's/.*\(ngspice-[0-9]*\).*/\1/p' | head -1), $(signoff --version | head -1), ihp-sg13g2 0.3.0"
+    echo "# commit $COMMIT, $(ngspice -v | sed -n 's/.*\(ngspice-[0-9]*\).*/\1/p' | head -1), $(signoff --version | head -1), ihp-sg13g2 ($KIT in its CHANGELOG)"
     echo "# command: sh runs/noise_parts/run.sh"
     grep "^noise tt" "$WORK/sim.txt"
     echo
