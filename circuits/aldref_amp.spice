@@ -29,8 +29,9 @@ xmfc   IDAC   IBIAS  NFM  VSS  sg13_lv_nmos  w=8u  l=1u  m=3
 * second operating point with VG near 0 V and VREF near 1 V. Here the PMOS
 * runs at 1/15 of the core's current density, so about 0.25 V of the core's
 * overdrive falls across R_D; the current tracks the core's overdrive over
-* R_D, follows VG with a fifth of a plain mirror's gm, and stays under
-* about 2 uA with VG at 0 V. VG only sees a 12 um2 gate while it is held.
+* R_D, follows VG with about half a plain mirror's gm (23 uS at tt), and
+* stays under about 2 uA with VG at 0 V. VG only sees a 12 um2 gate while it
+* is held. This positive path still costs about 9 deg of phase margin.
 xmsr   NSR    VG     NSRS VDD  sg13_lv_pmos  w=6u  l=2u            ; 0.8 uA, W/L 3
 xrd0   VDD    NRD1   VSS  rppd  w=0.5u  l=150u                      ; R_D, 4 x 78 kohm
 xrd1   NRD1   NRD2   VSS  rppd  w=0.5u  l=150u
