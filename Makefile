@@ -19,7 +19,7 @@ FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
 # tuning such as -march=native reaches the model.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings forced-offset tempco-cost test layout clean
+.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop forced-offset tempco-cost test layout clean
 
 all: build
 
@@ -79,6 +79,10 @@ mismatch-corners: build layout
 
 crossings: build layout
 	sh runs/crossings/run.sh
+
+# Loop bench at the five crossings, about 40 min of CPU.
+crossings-loop: build layout
+	sh runs/crossings/loop_newton.sh
 
 # Forced offsets from -12 to +12 mV at three corners, about 45 powerup runs.
 forced-offset: build
