@@ -250,7 +250,9 @@ and the test or run that covers it.
        voltage except those of bipolar devices as a nodeset, solves the
        operating point by Newton and fails the bench on ngspice's
        transient fallback. Pinned HBT nodes were the cause of the ff_hot
-       failure (design notes, section 5).
+       failure (design notes, section 5). Rz is 40 kohm, so its zero lies
+       near the output pole, and the margin reads 72.4, 74.8 and 70.0 deg
+       at tt, ss_cold and ff_hot.
      - loop, noise and psrr at every corner in CI;
-       tests/test_newton_op.py; loop at the five crossings
-       (runs/crossings/loop_newton.txt)
+       tests/test_newton_op.py; runs/loop_margin; loop at the five
+       crossings, 69.6 to 73.6 deg (runs/crossings/loop_newton.txt)
