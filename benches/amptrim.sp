@@ -55,41 +55,77 @@ rbs  ss  search  1k
 
 .control
 * Every op opens a new plot that hides earlier vectors, so the search state
-* is kept in variables.
+* is kept in variables. A variable keeps six significant digits, which sets
+* the resolution of both searches.
 let high = @vsup[dc]
 set high = "$&high"
 
 * ---------------------------------------------------------------- nominal current
-* The bracket starts above 2 uA, because below it the core has a second
-* balance with almost all of its current in the resistors.
+* Regula falsi (Illinois) on v(a) - v(b) inside a bracket that starts above
+* 2 uA, because below it the core has a second balance with almost all of
+* its current in the resistors. The bracket always holds the crossing, so
+* the search never leaves it.
 set ilow = 2.5e-6
 set ihigh = 8e-6
 alter iref dc = $ihigh
 op
-let above = v(a) gt v(b)
-set above_high = "$&above"
+let diff = v(a) - v(b)
+set dhigh = "$&diff"
 alter iref dc = $ilow
 op
-let above = v(a) gt v(b)
-set above_low = "$&above"
-if $above_low = $above_high
+let diff = v(a) - v(b)
+set dlow = "$&diff"
+let apart = $dlow * $dhigh gt 0
+if apart
   echo "Error: A and B do not cross between 2.5 and 8 uA"
   quit 1
 end
-repeat 24
-  let imid = ($ilow + $ihigh) / 2
-  set imid = "$&imid"
-  alter iref dc = $imid
+
+set side = 0
+set done = 0
+set ilast = $ilow
+repeat 20
+  let inew = $ilow - $dlow * ($ihigh - $ilow) / ($dhigh - $dlow)
+  set inew = "$&inew"
+  alter iref dc = $inew
   op
-  let above = v(a) gt v(b)
-  if above eq $above_low
-    set ilow = $imid
+  let diff = v(a) - v(b)
+  set dnew = "$&diff"
+
+  * distance to the crossing, from the bracket's slope
+  let miss = abs($dnew * ($ihigh - $ilow) / ($dhigh - $dlow))
+  let step = abs($inew - $ilast)
+  set ilast = $inew
+  if miss lt 5e-12 or step eq 0
+    set done = 1
+    break
+  end
+
+  * Illinois step: the end kept twice in a row has its difference halved
+  let below = $dnew * $dlow gt 0
+  if below
+    set ilow = $inew
+    set dlow = $dnew
+    if $side = -1
+      let half = $dhigh / 2
+      set dhigh = "$&half"
+    end
+    set side = -1
   else
-    set ihigh = $imid
+    set ihigh = $inew
+    set dhigh = $dnew
+    if $side = 1
+      let half = $dlow / 2
+      set dlow = "$&half"
+    end
+    set side = 1
   end
 end
-let icore = ($ilow + $ihigh) / 2
-set icore = "$&icore"
+if $done = 0
+  echo "Error: the core current did not converge in 20 steps"
+  quit 1
+end
+set icore = $inew
 alter iref dc = $icore
 
 * ---------------------------------------------------------------- plain search
@@ -112,8 +148,8 @@ end
 
 * ---------------------------------------------------------------- residual offset
 * The found code with the half-unit source off, and the input difference
-* that balances N1 against ND. The bits already hold the last trial, so
-* they are set again from the code.
+* that balances N1 against ND, by regula falsi (Illinois) on v(n1) - v(nd).
+* The bits already hold the last trial, so they are set again from the code.
 alter vbs dc = 0
 foreach bit 0 1 2 3 4 5
   let level = $high * (floor($code / 2 ^ $bit) - 2 * floor($code / 2 ^ ($bit + 1)))
@@ -124,32 +160,65 @@ set vlow = -5e-3
 set vhigh = 5e-3
 alter vdiff dc = $vlow
 op
-let above = v(n1) gt v(nd)
-set above_low = "$&above"
+let diff = v(n1) - v(nd)
+set dlow = "$&diff"
 alter vdiff dc = $vhigh
 op
-let above = v(n1) gt v(nd)
-set above_high = "$&above"
-if $above_low = $above_high
+let diff = v(n1) - v(nd)
+set dhigh = "$&diff"
+let apart = $dlow * $dhigh gt 0
+if apart
   echo "Error: the residual offset lies outside 5 mV"
   quit 1
 end
+
+set side = 0
+set done = 0
+set vlast = $vlow
 repeat 20
-  let vmid = ($vlow + $vhigh) / 2
-  set vmid = "$&vmid"
-  alter vdiff dc = $vmid
+  let vnew = $vlow - $dlow * ($vhigh - $vlow) / ($dhigh - $dlow)
+  set vnew = "$&vnew"
+  alter vdiff dc = $vnew
   op
-  let above = v(n1) gt v(nd)
-  if above eq $above_low
-    set vlow = $vmid
-  else
-    set vhigh = $vmid
+  let diff = v(n1) - v(nd)
+  set dnew = "$&diff"
+
+  let miss = abs($dnew * ($vhigh - $vlow) / ($dhigh - $dlow))
+  let step = abs($vnew - $vlast)
+  set vlast = $vnew
+  if miss lt 2e-9 or step eq 0
+    set done = 1
+    break
   end
+
+  * Illinois step: the end kept twice in a row has its difference halved
+  let below = $dnew * $dlow gt 0
+  if below
+    set vlow = $vnew
+    set dlow = $dnew
+    if $side = -1
+      let half = $dhigh / 2
+      set dhigh = "$&half"
+    end
+    set side = -1
+  else
+    set vhigh = $vnew
+    set dhigh = $dnew
+    if $side = 1
+      let half = $dlow / 2
+      set dlow = "$&half"
+    end
+    set side = 1
+  end
+end
+if $done = 0
+  echo "Error: the residual offset did not converge in 20 steps"
+  quit 1
 end
 
 let icore_ua = 1e6 * $icore
 let trim_code = $code
-let offset_mv = 1e3 * abs($vlow + $vhigh) / 2
+let offset_mv = 1e3 * abs($vnew)
 print icore_ua trim_code offset_mv
 .endc
 
