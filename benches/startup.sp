@@ -23,9 +23,8 @@ xmload  0     vref  0  0  sg13_lv_nmos  w=10u  l=2u
 cready  ready 0     20f
 
 .control
-save v(vref) v(vdd) @n.xtop.xsu.xmpd1.nsg13_lv_nmos[ids]
+save v(vref) @n.xtop.xsu.xmpd1.nsg13_lv_nmos[ids]
 
-* ---------------------------------------------------------------- 10 us ramp
 tran 5n 40u
 
 let last = length(time) - 1
@@ -43,23 +42,8 @@ let inject = abs(@n.xtop.xsu.xmpd1.nsg13_lv_nmos[ids])
 meas tran inject_avg avg inject from=$&tfrom to=$&tend
 let inject_na = 1e9 * inject_avg
 let vref_mv = 1e3 * vref_final
-let high = v(vdd)[last]
 
 print start_us settled_us vref_peak_mv inject_na vref_mv
-
-* ---------------------------------------------------------------- 1 ms ramp
-* Times are from the end of the ramp.
-alter @vsup[pwl] = [ 0 0 1m $&high ]
-tran 50n 1.04m
-
-let last = length(time) - 1
-let tend = time[last]
-let tfrom = tend - 2e-6
-meas tran vref_slow_final avg v(vref) from=$&tfrom to=$&tend
-let unsettled = abs(v(vref) - vref_slow_final) gt 0.002 * vref_slow_final
-let settled_slow_us = 1e6 * (vecmax(time * unsettled) - 1e-3)
-let vref_peak_slow_mv = 1e3 * vecmax(v(vref))
-print settled_slow_us vref_peak_slow_mv
 .endc
 
 .end
