@@ -143,15 +143,18 @@ record() {
             printf '%-8s  %10s  %10s  %6s\n' "$corner" "${old:--}" "${new:--}" \
                 "$(awk -v a="$old" -v b="$new" 'BEGIN { if (a > 0 && b > 0) printf "%.2f", a / b; else print "-" }')"
         done
-        echo "The samples line is the nominal run and 30 samples at tt, two at a time."
+        echo "The samples line is the 30 samples at tt, two at a time. Other simulations"
+        echo "shared the machine during every run."
         echo
         echo "## Corners"
         echo "icore in uA, offset in mV, diff_uv is the current offset less the previous one."
+        echo "Both decks keep their search state in ngspice variables of six significant"
+        echo "digits, so icore resolves to 10 pA and the offset to 0.1 to 1 nV."
         corners_table
         echo
         echo "## Mismatch samples at tt"
         PREVIOUS_DIR=previous_samples/spec/amptrim CURRENT_DIR=current_samples/spec/amptrim
-        table tt $(seq 1 30 | sed 's/^/tt_sample_/')
+        table $(seq 1 30 | sed 's/^/tt_sample_/')
         echo
         for side in previous current; do
             echo "$side: $(grep -E '^row amp_offset_after_trim' "$WORK/${side}_samples.txt" || echo 'no row line')"
