@@ -149,7 +149,7 @@ record() {
         echo "## Corners"
         echo "icore in uA, offset in mV, diff_uv is the current offset less the previous one."
         echo "Both decks keep their search state in ngspice variables of six significant"
-        echo "digits, so icore resolves to 10 pA and the offset to 0.1 to 1 nV."
+        echo "digits, so icore resolves to 10 pA and the offsets below to 0.01 to 1 nV."
         corners_table
         echo
         echo "## Mismatch samples at tt"
