@@ -184,12 +184,17 @@ run, so tempco_mismatch has no value for it. The row is listed in
 signoff/pending until the transient itself passes at every sample.
 
 **Second balance of the core at low current.** The amptrim bench sets the
-core current by bisection until A equals B. Bracketed from 1 uA, half of the
+core current by a bracketed search until A equals B. Bracketed from 1 uA, half of the
 30 mismatch samples ended at the upper bound, because A − B also changes
 sign near 1 uA, where almost all of the current flows in R2A and R2B and A
 sits at 0.27 V (tt sample 2: −0.35 mV at 1 uA, +33 mV at 2 uA, +0.7 mV at
 3.9 uA). The bracket now starts at 2.5 uA and the bench stops with an error
-if A − B has the same sign at both ends.
+if A − B has the same sign at both ends. The sign bisections of the core
+current and of the residual offset took 54 operating points a run.
+Regula falsi (Illinois) on v(a) − v(b) and v(n1) − v(nd) inside the same
+brackets takes 18 to 20 and gives the same codes over 30 samples at tt, with
+the core current within 10 pA and the offset within 9 nV, at a third of the
+CPU time (runs/amptrim_cost).
 
 **Start-up and stage-2 sink at ss_cold and ff_hot.** The first start-up
 injected into VG until the R1–Q2 branch conducted, while the stage-2 sink,
@@ -326,12 +331,15 @@ the VBE of 0.65 V from which the kit validates npn13G2 at every point but
 **Planted circuit faults.** The VREF leg of the core mirror drawn at
 L = 3 um reads psrr_dc of 0.29 dB at tt and 0.26 dB at ss_cold, but with
 VREF pushed to the supply the transient operating point of psrr stopped at
-ff_hot in the CI run of 08fe0e6, and a crash counts as no catch. It stays
-as a listed miss. The sense mirror of the start-up drawn 1:1 is the fault
-that stands: the mirrored Q2 current never passes the keeper, the start-up
-never releases and VREF stays between 0.90 and 0.95 V, so startup_time
-reads 40 us at every corner. Its 1 ms ramp at ss_cold then runs about
-30 min, so each startup run is allowed 60 min.
+ff_hot in the CI run of 08fe0e6, and a crash counts as no catch. On the
+Newton operating point of newton_op.py the faulted psrr reads 0.29 dB at
+tt and 0.34 dB at ff_hot (a patched copy of commit 620b9a9), so the fault is
+caught again. The sense mirror of the start-up drawn 1:1 leaves the
+mirrored Q2 current under the keeper, the start-up never releases and VREF
+stays between 0.86 and 0.95 V, so startup_time reads 40 us at every corner.
+The 1 ms ramp is a bench of its own (startup_slow, row startup_time_slow),
+so the fault reruns only the 10 us ramp, which takes about 10 min of CPU
+at ss_cold with the start-up injecting all through it.
 
 **Larger mirror load for noise.** The stage-1 load xm3 and xm4 gives about
 76 % of the noise power at tt, mostly flicker. With the load and the ten
@@ -343,8 +351,9 @@ stage-2 units at 8/2 um in place of 4/1 um the noise at tt fell from 455 to
 **Loop at the cold crossings.** At ss, 1.08 V and -40 C the loop bench
 stops at the start of its transient operating point, with every core node
 at nan, before a ramp step is taken. A 5 ns step, a 30 us ramp and rshunt
-did not change this (runs/crossings/loop_attempts.txt). The cause is not
-found, and the case stays open.
+did not change this (runs/crossings/loop_attempts.txt). The loop now takes
+its state there from a power-up transient and runs at every crossing (next
+note).
 
 **Newton operating point from the power-up state.** Newton from .nodeset
 lines holding every node voltage of the transient operating point converged
@@ -365,10 +374,12 @@ to its transient operating point. loop, noise and psrr converge by plain
 Newton at tt, ss_cold and ff_hot. At ss_cold_typ, ff_cold_high and
 ss_cold_bcs the transient operating point itself fails at its first step
 (runs/crossings/loop_attempts.txt), so the state there comes from the
-deck's own 10 us supply ramp run from the zero state, about 6 min of CPU
-against 1 min. At ff_hot_wcs plain Newton still stops on a singular matrix
-in the R3 string and source stepping finds the operating point, which is a
-DC solution all the same but costs about 3 min a small-signal analysis.
+supply ramped over 10 us from the zero state, about 6 min of CPU against
+1 min. A ramp written into the deck's own vsup broke the cheaper path: the
+transient operating point then ended with vdd at 0 V and reported success,
+and Newton from that state failed at ff_hot_low and took source stepping at
+ff_hot_wcs. newton_op.py therefore adds the ramp to the power-up run only,
+and takes a state only where vdd lies within 2 % of the supply.
 On this operating point the phase margin reads 59.3 deg at tt, 57.7 deg at
 ss_cold and 59.6 deg at ff_hot (loop, commit 6adf3c7), 1.5 to 2.6 deg below
 the transient-operating-point figures, and psrr's .ac at 1 Hz agrees with
