@@ -13,8 +13,8 @@ mkdir -p "$OUT"
 
 signoff sim signoff/aldref.toml startup --corner ss_cold --samples 0 -j 2 \
     --at code=0,63 --out "$OUT/trim" > "$OUT/trim.txt" 2>&1 &
-signoff sim signoff/aldref.toml startup --corner ss_cold --samples 0 -j 1 \
-    --at tramp=1m --out "$OUT/ramp" > "$OUT/ramp.txt" 2>&1 &
+signoff sim signoff/aldref.toml startup_slow --corner ss_cold --samples 0 -j 1 \
+    --out "$OUT/ramp" > "$OUT/ramp.txt" 2>&1 &
 wait
 
 {
