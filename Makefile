@@ -19,7 +19,7 @@ FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
 # tuning such as -march=native reaches the model.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop forced-offset tempco-cost amptrim-cost test layout clean
+.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop forced-offset tempco-cost amptrim-cost powerup-step test layout clean
 
 all: build
 
@@ -79,6 +79,11 @@ mismatch-corners: build layout
 
 crossings: build layout
 	sh runs/crossings/run.sh
+
+# Powerup at a 20 ns internal step against 5 ns, three corners and 30
+# samples at tt, about 4 h of CPU.
+powerup-step: build layout
+	sh runs/powerup_step/run.sh
 
 # Loop bench at the five crossings, about 40 min of CPU.
 crossings-loop: build layout

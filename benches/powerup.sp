@@ -51,8 +51,11 @@ save v(vref) v(ready) v(hold) v(xtop.a) v(xtop.b) v(xtop.vg) i(vsup) i(vhold)
 +    v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vdd)
 * The ramp starts from 0 V, so the transient starts from the zero state
 * rather than an operating point. At ss_cold that operating point failed in
-* some mismatch samples with a singular matrix at an rppd node.
-tran 5n 50u uic
+* some mismatch samples with a singular matrix at an rppd node. Printed
+* points stay 5 ns apart, and the internal step may grow to 20 ns between
+* clock edges, which costs about 30 % less time for the same figures
+* (runs/powerup_step).
+tran 5n 50u 0 20n uic
 
 * ---------------------------------------------------------------- READY
 let half = v(vdd)[length(v(vdd))-1] / 2
