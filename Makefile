@@ -104,15 +104,26 @@ amptrim-cost: layout
 # ----------------------------------------------------------------------
 # Tests, as CI runs them
 # ----------------------------------------------------------------------
+# Both configurations run side by side, so the drawn amplifier's runs fill
+# the cores that the whole reference's planted faults leave idle. Each
+# output is printed once both have ended.
 test: build layout
 	$(PYTHON) -m unittest discover -s tests -v
 	$(MAKE) test-rules
 	$(MAKE) check-rules
 	@echo "---------------------------------------- signoff/pending"
 	@cat signoff/pending
-	@status=0; \
+	@mkdir -p build/signoff
+	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    /usr/bin/time -f "cpu_s = %U %S, wall_s = %e" $(SIGNOFF) run $$config > build/signoff/$$name.run.txt 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "---------------------------------------- signoff run $$config"; \
+	    cat build/signoff/$$(basename $$config .toml).run.txt; \
 	done; \
 	exit $$status
 
