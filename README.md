@@ -143,11 +143,14 @@ amplifier with the other blocks as schematics.
 
 The temperature figures rest on VBE(T) of HBTs that run at about 10 nA an
 instance, VBE 0.53 V at 27 C and about 0.42 V at 85 C, below the 0.65 V
-from which the kit validates its npn13G2 model. The phase margin and the
-noise come from .ac and .noise after a transient operating point, which
-leaves a spread of a few degrees and about 10 % in them (signoff/pending,
-small_signal_op). psrr_dc is taken from two operating points 10 mV either
-side of the supply.
+from which the kit validates its npn13G2 model. The loop, noise and psrr
+benches take their small-signal figures on a Newton operating point.
+benches/newton_op.py finds the power-up state, sets every node voltage of
+it but those on bipolar devices as a nodeset, solves the operating point by
+Newton and fails the bench when ngspice falls back to its transient
+operating point, whose linearised HBTs are wrong. psrr_dc is taken from two
+operating points 10 mV either side of the supply, and the .ac figure at
+1 Hz that psrr prints beside it agrees within 0.6 dB.
 
 The error amplifier with its trim DAC is also judged alone, drawn, in
 signoff/aldref_amp.toml: DRC, LVS and extraction, and the row below on its
