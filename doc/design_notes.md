@@ -385,3 +385,21 @@ ss_cold and 59.6 deg at ff_hot (loop, commit 6adf3c7), 1.5 to 2.6 deg below
 the transient-operating-point figures, and psrr's .ac at 1 Hz agrees with
 its two operating points within 0.6 dB at ss_cold and ff_hot (54.95 against
 54.83 dB, 68.73 against 68.19 dB), where .ac had read 10 dB low before.
+
+**Time step of the power-up bench.** powerup ran at a 5 ns maximum step
+and was the largest share of CI's time. With the internal step allowed to
+grow to 20 ns between clock edges, and the printed points still 5 ns
+apart, every figure of the three corners and of the 30 samples at tt
+stays the same (codes equal, VREF within 0.1 uV, offsets within 1 nV,
+READY within 1 ns) for 31 % less time (runs/powerup_step).
+
+**Samples drawn again by a layout change.** The 30 samples at tt after the
+Rz change give codes and offsets before calibration unlike those of the
+same seeds before it (sample 1 read 3.79 mV before calibration with the
+10 kohm Rz and 0.60 mV with the 40 kohm one). The extracted netlist lists
+its devices in another order once Rz is drawn as four strips, so each seed
+draws its mismatch onto other devices. A change of the drawn amplifier is
+therefore a new set of 30 samples, and worst-of-30 figures move with it.
+The offset after calibration read 0.286 mV worst of 30 in the CI run of
+f18f230 and 0.543 mV with the new draws (runs/powerup_step, commit
+7f73521), inside the 0.6 mV limit and over the 0.48 mV budget.
