@@ -174,8 +174,12 @@ runs/, with the commit it ran on.
 |---|---|---|
 | runs/forced_offset | schematic amplifier, commit 19c99d0 (R_S of 83 um) | forced offsets from -12 to +12 mV and at quarter steps leave at most 0.399 mV at tt, 0.457 mV at ss_cold and 0.400 mV at ff_hot; hold_current_pct at most 0.38 % |
 | runs/mismatch | extracted amplifier, commit d65e9aa (R_S of 76.5 um, preamplifier with rhigh loads) | 30 samples a corner: offset after calibration at most 0.368 mV at ss_cold and 0.380 mV at ff_hot; VREF sigma 1.73 mV at ss_cold and 2.29 mV at ff_hot |
-| runs/crossings | extracted amplifier, commit 73cb917, SETTLE ending at 18.5 us | powerup at all five crossings: READY at 34.5 us, offset after 0.03 to 0.24 mV; startup settled_us up to 18.6 us, which moved SETTLE's end to 20.5 us; loop stops in its operating point at three crossings; three recorded attempts at the loop's operating point at ss_cold_typ (loop_attempts.txt) |
-| runs/noise_parts | extracted amplifier, commit bc5bf33 | xm4 38.6 % and xm3 37.7 % of the noise power at tt, mostly flicker, then xmref 3.4 %, xm2 2.5 % and xm1 2.5 % of 455 uV; attempt 1 (8/2 um load and stage-2 units) 342 uV with the phase margin at tt down to 59.4 deg, reverted |
+| runs/crossings | extracted amplifier, commit 73cb917, SETTLE ending at 18.5 us | powerup at all five crossings: READY at 34.5 us, offset after 0.03 to 0.24 mV; startup settled_us up to 18.6 us, which moved SETTLE's end to 20.5 us; the loop then stopped in its transient operating point at three crossings (loop_attempts.txt) |
+| runs/crossings/loop_newton.txt | extracted amplifier, commit 9a7d71e (Rz of 40 kohm) | loop on a Newton operating point at all five crossings: 69.6 to 73.6 deg, crossover 108 to 232 kHz |
+| runs/loop_margin | extracted amplifier, commit 1e4e650 (Rz of 40 kohm) | phase margin 72.4, 74.8 and 70.0 deg at tt, ss_cold and ff_hot against 59.3, 57.7 and 59.6 deg with Rz of 10 kohm (6adf3c7); start_us 13.3, 15.5 and 15.3 us; the phase at crossover worked out by hand in attempts.txt |
+| runs/noise_parts | extracted amplifier, commit b15372a (Rz of 40 kohm) | xm4 37.5 % and xm3 36.5 % of the noise power at tt, mostly flicker, then xmb 3.8 %, xmref 3.4 % and xm2 2.4 % of 459 uV; attempt 1 (8/2 um load and stage-2 units, Rz of 10 kohm) 342 uV with the phase margin at tt down to 59.4 deg, reverted |
+| runs/powerup_step | extracted amplifier, commit 7f73521 | powerup at a 20 ns internal step against 5 ns: the same codes, VREF within 0.1 uV and offsets within 1 nV at three corners and over 30 samples at tt, in 8508 s against 12,413 s; offset after calibration at most 0.543 mV over the 30 samples |
+| runs/amptrim_cost | extracted amplifier, deck of deef070 against that of b8762fb | one amptrim run takes 113, 100 and 77 s of CPU at tt, ss_cold and ff_hot against 300, 269 and 223 s, with 18 to 20 operating points against 54; over 30 samples at tt 2573 s against 7766 s, with the same codes, the core current within 10 pA and the offset within 9 nV, worst 0.2249 mV |
 | runs/tempco_cost | extracted amplifier, deck of 40eceec against that of 9e2669a | CPU of one tempco run 170, 167 and 162 s at tt, ss_cold and ff_hot against 768, 743 and 807 s for twelve transients, with the same figures; 30 samples at tt all run, worst 43.19 ppm/C |
 | runs/psrr_attempts | schematic, commit 7a00117 | the DC rejection from two operating points is 58.6, 56.9 and 62.7 dB, where .ac read 48.3, 44.2 and 46.2 dB |
 
@@ -200,7 +204,9 @@ and the tests, as CI runs them, with
 
 which draws the amplifier (`make layout`), runs the unit tests and the
 project's own layout rule check (layout/check_rules.py, LU.b and the
-wide-metal spaces) and then `signoff run` on each configuration in signoff/.
+wide-metal spaces) and then `signoff run` on both configurations in
+signoff/ side by side, printing each output with its CPU and wall time once
+both have ended.
 
 The runs too long for CI are make targets, and each writes its record under
 runs/ with the commit it ran on.
@@ -213,6 +219,9 @@ runs/ with the commit it ran on.
 | make forced-offset | runs/forced_offset | forced offsets from -12 to +12 mV and at quarter steps, three corners |
 | make tempco-cost | runs/tempco_cost | CPU time of the tempco bench against the twelve-transient version, three corners, and its 30 samples at tt |
 | make crossings | runs/crossings | startup, loop and powerup at the crossings of the supply and temperature ranges |
+| make crossings-loop | runs/crossings/loop_newton.txt | loop at the five crossings on a Newton operating point |
+| make amptrim-cost | runs/amptrim_cost | CPU time of the amptrim bench against the bisection version, three corners, and its 30 samples at tt |
+| make powerup-step | runs/powerup_step | powerup at a 20 ns internal step against 5 ns, three corners and 30 samples at tt |
 | make trim-map KAPPA=... | rtl/aldref_trim_map.svh | the search setting of every final code |
 
 Single benches run as `signoff sim signoff/aldref.toml BENCH --corner tt`.
@@ -222,8 +231,8 @@ the project, and each must be caught. The table below lists them.
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| sense_ratio: the start-up's sense mirror 1:1 in place of 1:4 | signoff/aldref.toml | startup_time at the three corners |
-| vref_leg_length: the VREF leg of the core mirror at L = 3 um | signoff/aldref.toml | psrr_dc at tt and ss_cold; at ff_hot the faulted operating point fails, so it stands as a listed miss in signoff/pending |
+| sense_ratio: the start-up's sense mirror 1:1 in place of 1:4 | signoff/aldref.toml | startup_time at the three corners, on the 10 us ramp |
+| vref_leg_length: the VREF leg of the core mirror at L = 3 um | signoff/aldref.toml | psrr_dc at the three corners, on a Newton operating point |
 | substrate_taps: rows without substrate or well ties | signoff/aldref_amp.toml | LU.b of layout/check_rules.py (make check-rules) |
 
 One powerup run at tt with the extracted amplifier took 194 s of CPU on one
