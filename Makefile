@@ -19,7 +19,7 @@ FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
 # tuning such as -march=native reaches the model.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop forced-offset tempco-cost amptrim-cost powerup-step test layout clean
+.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop forced-offset tempco-cost amptrim-cost powerup-step bench-step test layout clean
 
 all: build
 
@@ -84,6 +84,13 @@ crossings: build layout
 # samples at tt, about 4 h of CPU.
 powerup-step: build layout
 	sh runs/powerup_step/run.sh
+
+# Benches with their cheaper steps against the previous decks, about an
+# hour of the whole machine.
+bench-step: build layout
+	sh runs/bench_step/run.sh previous
+	sh runs/bench_step/run.sh current
+	sh runs/bench_step/run.sh record
 
 # Loop bench at the five crossings, about 40 min of CPU.
 crossings-loop: build layout

@@ -58,7 +58,9 @@ xhighbias biashigh  gcopy  vdd  vdd  sg13_lv_pmos  w=30u  l=30u
 .control
 * Transient operating point with the supply ramped, as at power-up. Newton
 * from any guess can stall between the zero state and the operating one.
-optran 0 0 0 10n 50u 10u
+* Steps of 50 ns give the figures of 10 ns steps in half the time
+* (runs/bench_step).
+optran 0 0 0 50n 50u 10u
 op
 
 * ---------------------------------------------------------------- headroom

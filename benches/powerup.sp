@@ -18,13 +18,10 @@ rsup   vsrc  vdd  1
 
 * ---------------------------------------------------------------- clock and reset
 * Rising clock edges at k + 0.5 us, so RST_N rises half a cycle from any
-* edge that the FSM acts on.
-vclk   clks   0  pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
-rclk   clks   clk    1k
-cclk   clk    0      10f
-vrst   rsts   0  pwl(0 0 {trst} 0 {trst+2n} {vdd})
-rrst   rsts   rst_n  1k
-crst   rst_n  0      10f
+* edge that the FSM acts on. Both drive only the FSM's bridge, which loads
+* nothing.
+vclk   clk    0  pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+vrst   rst_n  0  pwl(0 0 {trst} 0 {trst+2n} {vdd})
 
 * ---------------------------------------------------------------- reference and FSM
 xtop   vdd 0 vref ready comp t0 t1 t2 t3 t4 t5
@@ -46,6 +43,13 @@ ehold   vhs  0  vdd  0  1
 xhold   hd   xtop.xamp.xdac_ug  vhs  vhs  sg13_lv_pmos  w=1u  l=10u  m=8
 vhold   hd   0  dc 0.35
 
+* ---------------------------------------------------------------- solver
+* KLU takes the same Newton steps as ngspice's default solver, each about
+* 15 % faster here (runs/bench_step). It stopped out of memory on .ac in
+* the loop bench and on the operating point that starts each tempco
+* transient, so only this bench, which starts from the zero state, takes it.
+.options klu
+
 .control
 save v(vref) v(ready) v(hold) v(xtop.a) v(xtop.b) v(xtop.vg) i(vsup) i(vhold)
 +    v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vdd)
@@ -54,7 +58,11 @@ save v(vref) v(ready) v(hold) v(xtop.a) v(xtop.b) v(xtop.vg) i(vsup) i(vhold)
 * some mismatch samples with a singular matrix at an rppd node. Printed
 * points stay 5 ns apart, and the internal step may grow to 20 ns between
 * clock edges, which costs about 30 % less time for the same figures
-* (runs/powerup_step).
+* (runs/powerup_step). With the FSM's XSPICE devices in the circuit ngspice
+* lowers trtol from its default 7 to 1; xtrtol keeps the 7 of every other
+* bench, for the same codes and figures with about 30 % fewer iterations
+* (runs/bench_step).
+set xtrtol = 7
 tran 5n 50u 0 20n uic
 
 * ---------------------------------------------------------------- READY

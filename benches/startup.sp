@@ -25,7 +25,10 @@ cready  ready 0     20f
 .control
 save v(vref) @n.xtop.xsu.xmpd1.nsg13_lv_nmos[ids]
 
-tran 5n 40u
+* Printed points 5 ns apart, internal step up to 20 ns: start_us moves by
+* under 0.02 us from a 5 ns step at 3 corners for half the time
+* (runs/bench_step).
+tran 5n 40u 0 20n
 
 let last = length(time) - 1
 let tend = time[last]

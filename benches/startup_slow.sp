@@ -24,7 +24,11 @@ cready  ready 0     20f
 .control
 save v(vref)
 
-tran 50n 1.04m
+* Printed points 50 ns apart, internal step up to 200 ns: the figures move
+* by under 0.3 us from a 50 ns step at 3 corners for a third of the time;
+* a 1 us step stopped at tt with a time step too small in Q1
+* (runs/bench_step).
+tran 50n 1.04m 0 200n
 
 * ---------------------------------------------------------------- settling
 * start_slow_us counts from the start of the ramp and settled_slow_us from

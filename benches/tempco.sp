@@ -143,11 +143,13 @@ set corner = $temp
 set failed = 0
 
 * ---------------------------------------------------------------- spans
-* The ramp keeps the 5 ns step of the powerup bench. A point has no ramp
-* and its VREF only settles, so it runs at up to 20 ns. A point is read
-* every 1 us from 6 us on and is taken once its last three 1 us means of
-* VREF lie within 3 uV. Two means 5 uV apart at 4 us still left VREF
-* 24 uV short at ss_cold, -40 C.
+* The search prints points 5 ns apart and, as in the powerup bench, lets
+* the internal step grow to 20 ns, which gave the same codes and figures
+* in about half the time (runs/bench_step). A point has no ramp and its
+* VREF only settles, so it also runs at up to 20 ns. A point is read every
+* 1 us from 6 us on and is taken once its last three 1 us means of VREF
+* lie within 3 uV. Two means 5 uV apart at 4 us still left VREF 24 uV
+* short at ss_cold, -40 C.
 setplot const
 let ramp       = 30e-6
 let trial_span = 5e-6
@@ -174,7 +176,7 @@ save $seeds
 let finish = ramp
 stop when time = $&finish
 let span = ramp + 5 * trial_span
-tran 5n $&span
+tran 5n $&span 0 $&point_step
 set found = 0
 foreach weight 32 16 8 4 2 1
   let trial = $found + $weight

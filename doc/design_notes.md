@@ -153,8 +153,10 @@ the high-gain nodes made it worse. The small-signal benches (loop, psrr,
 noise) then found their operating point by ngspice's transient operating
 point with the supply ramped over 10 us, as at power-up, and they now take
 that state only as the start of a Newton solution (see the last note of this
-section). Three details matter. A step of 10 ns is needed, because at 20 ns and above the transient
-operating point stalled. An op that starts with a Newton iteration after a
+section). Three details matter. A step of 10 ns was needed while the
+transient operating point was the benches' own, because at 20 ns and above
+it stalled; since Newton from its end state sets the operating point,
+steps of 50 ns give the same figures at the three corners (runs/bench_step). An op that starts with a Newton iteration after a
 transient one lands in a state with every source at zero, so every op in a
 bench is a transient one. With aldref_digio in the netlist the transient
 operating point failed at ss_cold with a time step too small in the HBTs,
@@ -403,3 +405,25 @@ therefore a new set of 30 samples, and worst-of-30 figures move with it.
 The offset after calibration read 0.286 mV worst of 30 in the CI run of
 f18f230 and 0.543 mV with the new draws (runs/powerup_step, commit
 7f73521), inside the 0.6 mV limit and over the 0.48 mV budget.
+
+**Cost of CI after the Newton operating point.** CI of ef154c2 took
+3234 s on eight cores, over the 40 min that CI may take. One run of each
+bench at tt, eight at a time, took 262 s (powerup), 275 s (tempco), 340 s
+(startup_slow), 131 s (startup) and 91 to 107 s (loop, psrr, noise,
+mirror). ngspice's step counts showed where the time went. powerup took
+12,511 time points, most of them under 0.1 ns around each clock edge: the
+bench's clock and reset came through 1 kohm and 10 fF, a 10 ps node that
+loads nothing, since the FSM's bridge draws no current; driving the bridge
+from the sources directly left 9,724 points. ngspice lowers trtol from 7
+to 1 in any circuit with XSPICE devices, and xtrtol = 7, the value of every
+other bench, cut the Newton iterations from 27,098 to 19,289; KLU took the
+same iterations about 15 % faster. Every figure stayed the same. tempco's
+search and startup ran at a 5 ns maximum step and startup_slow at 50 ns;
+20, 20 and 200 ns give the same figures, where 1 us stopped startup_slow
+at tt with a time step too small in Q1. The power-up state of newton_op.py
+and the mirror bench's transient operating point now step at 50 ns. KLU
+stopped out of memory on .ac and on the operating point that starts each
+tempco point, so only powerup takes it. runs/bench_step compares every
+bench at the three corners, tempco and powerup over the 30 samples at tt,
+with the previous decks.
+
