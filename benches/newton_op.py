@@ -12,12 +12,14 @@ from pathlib import Path
 FALLBACK = "Transient op started"
 IGNORED_NODESET = "Nodeset on non-existent node"
 
-# Supply ramped over 10 us, 50 us in all: the power-up state. Steps of
-# 50 ns give the figures of 10 ns steps in half the time (runs/bench_step),
-# since Newton from the nodesets sets the operating point.
+# Supply ramped over 10 us, 10 ns steps, 50 us in all: the power-up state.
+# Steps of 50 ns gave the same figures in half the time at the three
+# corners (runs/bench_step), but under the planted fault vref_leg_length
+# at ss_cold they stopped after 165 s with a time step too small, and the
+# ramped transient that followed made the run 7.5 min long.
 OPTRAN_CONTROL = """\
 .control
-optran 0 0 0 50n 50u 10u
+optran 0 0 0 10n 50u 10u
 op
 listing e
 set filetype=ascii

@@ -115,31 +115,31 @@ codes down so that the low end of the final codes is reachable.
 
 ## 4. Results
 
-The figures below were printed by the CI run of commit f18f230 (.ci/run in
+The figures below were printed by the CI run of commit 1117525 (.ci/run in
 a fresh clone with an empty HOME, which runs `signoff run` on
 signoff/aldref.toml and signoff/aldref_amp.toml) with ngspice-45, signoff
 1.6c and the kit's ihp-sg13g2 0.3.0. Every bench of the whole reference
 simulates the extracted aldref_amp with its trim DAC and the schematics of
 the other blocks. Rows with 30 samples use signoff's fixed seeds at tt. The
-table gives each row at the three corners, each figure from the extracted
-amplifier with the other blocks as schematics.
+table gives each row at the three corners.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | vref_typ, vref_corners | 588 to 612 mV at tt, 570 to 630 mV | 601.66 mV | 603.18 mV | 599.78 mV | powerup |
 | ready_time | at most 40 us | 35.50 us | 35.50 us | 35.50 us | powerup |
-| ready_accuracy | at most 1 mV | 0.025 mV | 0.007 mV | 0.063 mV | powerup |
+| ready_accuracy | at most 1 mV | 0.010 mV | 0.006 mV | 0.004 mV | powerup |
 | supply_current | at most 80 uA at tt | 27.9 uA | | | powerup |
-| offset_after_cal | at most 0.6 mV in every sample | 0.286 mV, worst of 30 | | | powerup |
-| vref_sigma | at most 2.667 mV | 1.94 mV over 30 samples | | | powerup |
+| offset_after_cal | at most 0.6 mV in every sample | 0.543 mV, worst of 30 | | | powerup |
+| vref_sigma | at most 2.667 mV | 2.21 mV over 30 samples | | | powerup |
 | tempco | at most 60 ppm/C | 13.9 ppm/C | 26.7 ppm/C | 6.9 ppm/C | tempco |
-| tempco_mismatch | at most 60 ppm/C in every sample | 35.1 ppm/C, worst of 30 | | | tempco |
-| phase_margin | at least 55 deg | 60.8 deg | 60.3 deg | 63.1 deg | loop |
-| psrr_dc | at least 45 dB | 62.4 dB | 54.8 dB | 68.4 dB | psrr |
-| psrr_1mhz (stretch) | at least 20 dB | 23.0 dB | 22.7 dB | 23.1 dB | psrr |
-| noise (stretch) | at most 200 uV | 467 uV, missed | 448 uV, missed | 522 uV, missed | noise |
-| startup_time | at most 20 us | 13.2 us | 15.1 us | 15.6 us | startup |
+| tempco_mismatch | at most 60 ppm/C in every sample | 37.0 ppm/C, worst of 30 | | | tempco |
+| phase_margin | at least 55 deg | 72.4 deg | 74.8 deg | 70.0 deg | loop |
+| psrr_dc | at least 45 dB | 62.4 dB | 54.8 dB | 68.2 dB | psrr |
+| psrr_1mhz (stretch) | at least 20 dB | 23.0 dB | 22.4 dB | 23.1 dB | psrr |
+| noise (stretch) | at most 200 uV | 459 uV, missed | 433 uV, missed | 481 uV, missed | noise |
+| startup_time | at most 20 us | 13.3 us | 15.5 us | 15.3 us | startup |
 | startup_off | at most 10 nA | under 0.01 nA | under 0.01 nA | under 0.01 nA | startup |
+| startup_time_slow (project row) | at most 1020 us | 729.6 us | 869.3 us | 701.3 us | startup_slow |
 
 The temperature figures rest on VBE(T) of HBTs that run at about 10 nA an
 instance, VBE 0.53 V at 27 C and about 0.42 V at 85 C, below the 0.65 V
@@ -165,7 +165,7 @@ the planted layout fault caught.
 
 | Row | Limit | tt | Bench |
 |---|---|---|---|
-| amp_offset_after_trim | at most 0.6 mV in every sample | 0.225 mV, worst of 30 (extracted) | amptrim |
+| amp_offset_after_trim | at most 0.6 mV in every sample | 0.196 mV, worst of 30 (extracted) | amptrim |
 
 Other recorded runs give the figures below. Each names its record under
 runs/, with the commit it ran on.
@@ -181,6 +181,7 @@ runs/, with the commit it ran on.
 | runs/powerup_step | extracted amplifier, commit 7f73521 | powerup at a 20 ns internal step against 5 ns: the same codes, VREF within 0.1 uV and offsets within 1 nV at three corners and over 30 samples at tt, in 8508 s against 12,413 s; offset after calibration at most 0.543 mV over the 30 samples |
 | runs/amptrim_cost | extracted amplifier, deck of deef070 against that of b8762fb | one amptrim run takes 113, 100 and 77 s of CPU at tt, ss_cold and ff_hot against 300, 269 and 223 s, with 18 to 20 operating points against 54; over 30 samples at tt 2573 s against 7766 s, with the same codes, the core current within 10 pA and the offset within 9 nV, worst 0.2249 mV |
 | runs/tempco_cost | extracted amplifier, deck of 40eceec against that of 9e2669a | CPU of one tempco run 170, 167 and 162 s at tt, ss_cold and ff_hot against 768, 743 and 807 s for twelve transients, with the same figures; 30 samples at tt all run, worst 43.19 ppm/C |
+| runs/bench_step | extracted amplifier, CI run of 1117525 against the decks of ef154c2 | powerup without the clock's RC and with xtrtol = 7 and KLU, tempco's search, startup and startup_slow at larger internal steps and the transient operating points at 50 ns: the same codes and tc_ppm, offsets within 0.05 uV of the powerup_step table, start_us within 0.02 us, start_slow_us within 0.2 us, psrr_dc within 0.02 dB, the same phase margins |
 | runs/psrr_attempts | schematic, commit 7a00117 | the DC rejection from two operating points is 58.6, 56.9 and 62.7 dB, where .ac read 48.3, 44.2 and 46.2 dB |
 
 ## 5. Running
@@ -222,6 +223,7 @@ runs/ with the commit it ran on.
 | make crossings-loop | runs/crossings/loop_newton.txt | loop at the five crossings on a Newton operating point |
 | make amptrim-cost | runs/amptrim_cost | CPU time of the amptrim bench against the bisection version, three corners, and its 30 samples at tt |
 | make powerup-step | runs/powerup_step | powerup at a 20 ns internal step against 5 ns, three corners and 30 samples at tt |
+| make bench-step | runs/bench_step | every bench with its present steps against the decks of ef154c2, three corners, and tempco and powerup over the 30 samples at tt |
 | make trim-map KAPPA=... | rtl/aldref_trim_map.svh | the search setting of every final code |
 
 Single benches run as `signoff sim signoff/aldref.toml BENCH --corner tt`.
@@ -235,15 +237,35 @@ the project, and each must be caught. The table below lists them.
 | vref_leg_length: the VREF leg of the core mirror at L = 3 um | signoff/aldref.toml | psrr_dc at the three corners, on a Newton operating point |
 | substrate_taps: rows without substrate or well ties | signoff/aldref_amp.toml | LU.b of layout/check_rules.py (make check-rules) |
 
-One powerup run at tt with the extracted amplifier took 194 s of CPU on one
-thread (commit f18f230, while three other simulations shared the machine),
-within its budget of 5 min. The CI run of commit f18f230 (.ci/run in a
-fresh clone with an empty HOME, one other simulation running for 3 min of it) took
-73 min 8 s on eight cores and 22,558 s of CPU, over the aim of 30 min and within
-the 120 min limit. The spec check of signoff/aldref.toml took 1956 s of
-it and that of signoff/aldref_amp.toml 678 s. The planted fault
-sense_ratio takes most of the 1734 s of the faults check, in its start-up run at ss_cold that
-never releases.
+The CI run of commit 1117525 (.ci/run in a fresh clone with an empty HOME,
+with nothing else running on the machine) took 34 min 24 s on eight cores
+and 13,205 s of CPU, within the 40 min that CI may take and over the 30 min
+aim. signoff/aldref.toml took 2041 s of wall time, 1588 s of it in its spec
+check and 452 s in its faults check, and signoff/aldref_amp.toml, which ran
+beside it, 762 s. The table below gives each bench's share of the summed
+run time, as scripts/bench_time.py reads it from the two output folders.
+Runs overlapped with the other configuration's, so a run's time is longer
+than its CPU time alone.
+
+| Bench | Runs | Run time | Share |
+|---|---|---|---|
+| powerup (3 corners, 30 samples) | 33 | 7085 s | 37.5 % |
+| amptrim (30 samples) | 30 | 5681 s | 30.1 % |
+| tempco (3 corners, 30 samples) | 33 | 4557 s | 24.1 % |
+| psrr under the fault vref_leg_length | 3 | 526 s | 2.8 % |
+| startup under the fault sense_ratio | 3 | 311 s | 1.6 % |
+| startup_slow | 3 | 260 s | 1.4 % |
+| startup | 3 | 140 s | 0.7 % |
+| psrr | 3 | 123 s | 0.6 % |
+| loop | 3 | 111 s | 0.6 % |
+| noise | 3 | 107 s | 0.6 % |
+
+One run of psrr under the fault vref_leg_length at ss_cold took 7.5 min,
+the tail of the faults check, because the power-up state at 50 ns steps
+stopped and the ramped transient followed. The power-up state of
+benches/newton_op.py went back to 10 ns steps after that run, which took
+1.5 min for the same faulted case on a loaded machine; CI has not been run
+on that change yet.
 
 ## 6. Open items
 
@@ -251,8 +273,10 @@ Every figure not yet met and every part not built yet is listed in
 signoff/pending with its reason, and `make test` prints the list. The main
 open items are the VREF sigma at ff_hot (2.29 mV over 30 samples against
 the 2.13 mV budget, which the core's own mismatch sets, runs/mismatch), the
-noise stretch row, the small-signal operating point of the loop and noise
-benches, and the loop's operating point at three cold crossings. The model,
+noise stretch row, the offset after calibration over the 30 samples at tt
+(0.543 mV against the 0.48 mV budget) and the review findings F1 (start-up
+over the trim span), F3 and F4 (READY margin and the decision's offset) and
+F5 (temperature coefficient after a cold calibration). The model,
 the logic bench, the reset test, the flow, the faults aimed at the model and
 the logic, and the buffered VREF output are not built yet.
 

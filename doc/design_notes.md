@@ -153,10 +153,13 @@ the high-gain nodes made it worse. The small-signal benches (loop, psrr,
 noise) then found their operating point by ngspice's transient operating
 point with the supply ramped over 10 us, as at power-up, and they now take
 that state only as the start of a Newton solution (see the last note of this
-section). Three details matter. A step of 10 ns was needed while the
-transient operating point was the benches' own, because at 20 ns and above
-it stalled; since Newton from its end state sets the operating point,
-steps of 50 ns give the same figures at the three corners (runs/bench_step). An op that starts with a Newton iteration after a
+section). Three details matter. A step of 10 ns is needed, because at
+20 ns and above the transient operating point stalled. Steps of 50 ns gave
+the same figures at the three corners once Newton set the operating point
+from the end state (runs/bench_step), but under the planted fault
+vref_leg_length at ss_cold they stopped with a time step too small after
+165 s, and newton_op.py's ramped transient then made that run 7.5 min, the
+tail of CI's faults check, so the power-up state keeps 10 ns. An op that starts with a Newton iteration after a
 transient one lands in a state with every source at zero, so every op in a
 bench is a transient one. With aldref_digio in the netlist the transient
 operating point failed at ss_cold with a time step too small in the HBTs,
@@ -420,8 +423,9 @@ other bench, cut the Newton iterations from 27,098 to 19,289; KLU took the
 same iterations about 15 % faster. Every figure stayed the same. tempco's
 search and startup ran at a 5 ns maximum step and startup_slow at 50 ns;
 20, 20 and 200 ns give the same figures, where 1 us stopped startup_slow
-at tt with a time step too small in Q1. The power-up state of newton_op.py
-and the mirror bench's transient operating point now step at 50 ns. KLU
+at tt with a time step too small in Q1. The mirror bench's transient
+operating point now steps at 50 ns, and newton_op.py's stays at 10 ns (see
+the operating point note above). KLU
 stopped out of memory on .ac and on the operating point that starts each
 tempco point, so only powerup takes it. runs/bench_step compares every
 bench at the three corners, tempco and powerup over the 30 samples at tt,
