@@ -19,7 +19,7 @@ FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
 # tuning such as -march=native reaches the model.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings forced-offset tempco-cost test layout clean
+.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings forced-offset tempco-cost tempco-dc test layout clean
 
 all: build
 
@@ -87,6 +87,11 @@ forced-offset: build
 # Tempco bench CPU time, previous deck against this one, and 30 samples at tt.
 tempco-cost: build layout
 	sh runs/tempco_cost/run.sh
+
+# Tempco bench on DC sweeps against the transient bench, three corners and
+# 30 samples at tt.
+tempco-dc: build layout
+	sh runs/tempco_dc/run.sh
 
 # ----------------------------------------------------------------------
 # Tests, as CI runs them
