@@ -133,7 +133,13 @@ class BadInput(unittest.TestCase):
     def test_failed_run_is_listed(self):
         text, failed = compare.report([("tt", previous_log(), ""), ("ss_cold", previous_log(), current_log())])
         self.assertEqual(failed, ["tt"])
-        self.assertIn("tt             no comparison", text)
+        self.assertIn("tt             no comparison: DC sweep: no VREF table", text)
+        self.assertIn("tt             transient 599.6800", text)
+
+    def test_run_without_figures_on_either_side(self):
+        text, failed = compare.report([("tt_sample_4", "", "")])
+        self.assertEqual(failed, ["tt_sample_4"])
+        self.assertIn("tt_sample_4    no figures", text)
 
     def test_main_fails_on_a_missing_log(self):
         with tempfile.TemporaryDirectory() as folder:

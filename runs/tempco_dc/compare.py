@@ -92,13 +92,14 @@ def compare(name, previous, current):
         "differences": differences,
         "tc":          (previous["tc_ppm"], box(list(previous["vref"].values())),
                         current["tc_ppm_six_point"], current["tc_ppm"]),
-        "previous":    [1e3 * previous["vref"][celsius] for celsius in COMMON],
-        "current":     [1e3 * current["vref"][celsius] for celsius in COMMON],
     }
 
 
 def report(pairs):
-    """Text tables of every pair, and the names whose logs could not be read."""
+    """Text tables of every pair, and the names without a comparison.
+
+    A run whose other side gave no figures still has its own VREF listed.
+    """
     temperatures = " ".join(f"{celsius:>8}" for celsius in COMMON)
     differences = [
         "code: trim code of the transient bench / of the DC sweep",
@@ -112,21 +113,32 @@ def report(pairs):
     values = [
         "VREF in mV at each temperature (C), transient bench then DC sweep",
         "",
-        f"{'run':<14} {'bench':<9} {temperatures}",
+        f"{'run':<14} {'bench':<9} {temperatures}  {'code':>4} {'tc':>8}",
     ]
     failed = []
     for name, previous_text, current_text in pairs:
-        try:
-            row = compare(name, read_previous(previous_text), read_current(current_text))
-        except LogError as error:
+        sides, errors = [], []
+        for bench, reader, text in (("transient", read_previous, previous_text),
+                                    ("DC sweep", read_current, current_text)):
+            try:
+                sides.append((bench, reader(text)))
+            except LogError as error:
+                errors.append(f"{bench}: {error}")
+        for index, (bench, figures) in enumerate(sides):
+            label = name if index == 0 else ""
+            values.append(f"{label:<14} {bench:<9} "
+                          + " ".join(f"{1e3 * figures['vref'][celsius]:8.4f}" for celsius in COMMON)
+                          + f"  {figures['trim_code']:>4} {figures['tc_ppm']:8.3f}")
+        if errors:
             failed.append(name)
-            differences.append(f"{name:<14} no comparison: {error}")
+            differences.append(f"{name:<14} no comparison: {'; '.join(errors)}")
+            if not sides:
+                values.append(f"{name:<14} no figures")
             continue
+        row = compare(name, sides[0][1], sides[1][1])
         codes = f"{row['codes'][0]}/{row['codes'][1]}"
         differences.append(f"{name:<14} {codes:>7}  " + " ".join(f"{value:8.1f}" for value in row["differences"])
                            + "  " + " ".join(f"{value:8.3f}" for value in row["tc"]))
-        values.append(f"{name:<14} {'transient':<9} " + " ".join(f"{value:8.4f}" for value in row["previous"]))
-        values.append(f"{'':<14} {'DC sweep':<9} " + " ".join(f"{value:8.4f}" for value in row["current"]))
     return "\n".join(differences) + "\n\n" + "\n".join(values) + "\n", failed
 
 
