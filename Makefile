@@ -19,7 +19,7 @@ FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
 # tuning such as -march=native reaches the model.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop forced-offset tempco-cost amptrim-cost powerup-step bench-step test layout clean
+.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop forced-offset tempco-cost amptrim-cost powerup-step bench-step tempco-dc test layout clean
 
 all: build
 
@@ -84,6 +84,12 @@ crossings: build layout
 # samples at tt, about 4 h of CPU.
 powerup-step: build layout
 	sh runs/powerup_step/run.sh
+
+# Tempco on Newton operating points and DC sweeps against the transient
+# bench, three corners and 30 samples at tt. The DC-sweep deck did not
+# replace the transient one (doc/design_notes.md).
+tempco-dc: build layout
+	sh runs/tempco_dc/run.sh
 
 # Benches with their cheaper steps against the previous decks, about an
 # hour of the whole machine.

@@ -431,3 +431,15 @@ tempco point, so only powerup takes it. runs/bench_step compares every
 bench at the three corners, tempco and powerup over the 30 samples at tt,
 with the previous decks.
 
+**Temperature sweep on Newton operating points.** A tempco deck that found
+its code on closed-loop Newton operating points and swept temperature by DC
+analysis at the held code (runs/tempco_dc/tempco_dc.sp, through
+newton_op.py) agreed with the transient bench within 0.7 uV at every
+temperature where it ran, and took 174 and 195 s against 258 and 276 s at
+tt and ff_hot (runs/tempco_dc, commit 2ef7e0d, Rz of 10 kohm). It did not
+replace the transient bench. At ss_cold its Newton solution at the found
+code fell back to the transient operating point and the run failed, and
+at tt 20 of the 30 samples gave no figures, several of them stalled for
+over 20 min in gmin and source stepping, where the transient bench ran all
+30. The transient bench was made cheaper instead (runs/bench_step).
+
