@@ -182,7 +182,7 @@ runs/, with the commit it ran on.
 | runs/amptrim_cost | extracted amplifier, deck of deef070 against that of b8762fb | one amptrim run takes 113, 100 and 77 s of CPU at tt, ss_cold and ff_hot against 300, 269 and 223 s, with 18 to 20 operating points against 54; over 30 samples at tt 2573 s against 7766 s, with the same codes, the core current within 10 pA and the offset within 9 nV, worst 0.2249 mV |
 | runs/tempco_cost | extracted amplifier, deck of 40eceec against that of 9e2669a | CPU of one tempco run 170, 167 and 162 s at tt, ss_cold and ff_hot against 768, 743 and 807 s for twelve transients, with the same figures; 30 samples at tt all run, worst 43.19 ppm/C |
 | runs/bench_step | extracted amplifier, CI run of 1117525 against the decks of ef154c2 | powerup without the clock's RC and with xtrtol = 7 and KLU, tempco's search, startup and startup_slow at larger internal steps and the transient operating points at 50 ns: the same codes and tc_ppm, offsets within 0.05 uV of the powerup_step table, start_us within 0.02 us, start_slow_us within 0.2 us, psrr_dc within 0.02 dB, the same phase margins |
-| runs/tempco_dc | extracted amplifier, commit 2ef7e0d (Rz of 10 kohm) | tempco on Newton operating points and DC sweeps: within 0.7 uV of the transient bench where it ran, 174 and 195 s against 258 and 276 s at tt and ff_hot, but no figures at ss_cold and in 20 of 30 samples at tt, so CI keeps the transient bench |
+| runs/tempco_dc | extracted amplifier, commit 2ef7e0d (Rz of 10 kohm) | tempco on Newton operating points and DC sweeps: within 0.7 uV of the transient bench where it ran, 174 and 195 s against 258 and 276 s at tt and ff_hot, but no figures at ss_cold, and at tt figures from 10 of the first 15 samples before the sample run was stopped, so CI keeps the transient bench |
 | runs/psrr_attempts | schematic, commit 7a00117 | the DC rejection from two operating points is 58.6, 56.9 and 62.7 dB, where .ac read 48.3, 44.2 and 46.2 dB |
 
 ## 5. Running

@@ -438,8 +438,9 @@ newton_op.py) agreed with the transient bench within 0.7 uV at every
 temperature where it ran, and took 174 and 195 s against 258 and 276 s at
 tt and ff_hot (runs/tempco_dc, commit 2ef7e0d, Rz of 10 kohm). It did not
 replace the transient bench. At ss_cold its Newton solution at the found
-code fell back to the transient operating point and the run failed, and
-at tt 20 of the 30 samples gave no figures, several of them stalled for
-over 20 min in gmin and source stepping, where the transient bench ran all
-30. The transient bench was made cheaper instead (runs/bench_step).
+code fell back to the transient operating point and the run failed. At tt
+10 of the first 15 samples gave figures when the sample run was stopped,
+samples 6, 11 and 12 having spent over 20 min each in gmin and source
+stepping, and samples 16 to 30 had not run, where the transient bench ran
+all 30. The transient bench was made cheaper instead (runs/bench_step).
 
