@@ -2,8 +2,11 @@
 * held_code.spice    Static FSM outputs for benches with the code held
 * ============================================================================
 * Each output enters through 1 kohm, as the FSM's bridge and buffer would.
+* RESTART, the FSM's input from the start-up, is left unloaded as the
+* FSM's bridge leaves it, and nothing here acts on it.
 
 .subckt held_code T0 T1 T2 T3 T4 T5 SEARCH SHIFT HOLD SHORT RST1 STROBE READY
++ RESTART
 + params: code=32 search=0 shift=0 hold=0 short=0 rst1=0
 
 * code bits

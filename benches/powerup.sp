@@ -24,9 +24,9 @@ vclk   clk    0  pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 vrst   rst_n  0  pwl(0 0 {trst} 0 {trst+2n} {vdd})
 
 * ---------------------------------------------------------------- reference and FSM
-xtop   vdd 0 vref ready comp t0 t1 t2 t3 t4 t5
+xtop   vdd 0 vref ready comp restart t0 t1 t2 t3 t4 t5
 +      search shift hold short rst1 strobe ready_fsm  aldref_top
-xfsm   vdd 0 clk rst_n comp t0 t1 t2 t3 t4 t5
+xfsm   vdd 0 clk rst_n comp restart t0 t1 t2 t3 t4 t5
 +      search shift hold short rst1 strobe ready_fsm  aldref_cal
 
 * ---------------------------------------------------------------- loads

@@ -13,9 +13,9 @@
 vsup   vsrc  0    pwl(0 0 1m {vdd})
 rsup   vsrc  vdd  1
 
-xtop   vdd 0 vref ready comp t0 t1 t2 t3 t4 t5
+xtop   vdd 0 vref ready comp restart t0 t1 t2 t3 t4 t5
 +      search shift hold short rst1 strobe ready_fsm  aldref_top
-xcode  t0 t1 t2 t3 t4 t5 search shift hold short rst1 strobe ready_fsm  held_code  code={code}
+xcode  t0 t1 t2 t3 t4 t5 search shift hold short rst1 strobe ready_fsm restart  held_code  code={code}
 
 xcload  vref  0     cap_cmim      w=36.5u  l=36.5u
 xmload  0     vref  0  0  sg13_lv_nmos  w=10u  l=2u

@@ -6,12 +6,12 @@
 * buffers are static in these benches, and with them in the netlist the
 * transient operating point stalls at ss_cold.
 
-.subckt aldref_static VDD VSS VREF READY COMP
+.subckt aldref_static VDD VSS VREF READY COMP RESTART
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + SEARCH SHIFT HOLD SHORT RST1 STROBE READY_IN
 
 xcore  VDD VSS VG A B QC VREF IBIAS  aldref_core
-xsu    VDD VSS VG X QC HOLD SINKOFF  aldref_startup
+xsu    VDD VSS VG X QC HOLD SINKOFF RESTART  aldref_startup
 xamp   VDD VSS VG INP A IBIAS N1 ND X VOUT
 +      TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH SHIFT HOLD SINKOFF  aldref_amp
 xsw    VDD VSS VG VOUT N1 X ND A B INP HOLD SHORT RST1  aldref_calsw

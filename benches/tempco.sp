@@ -15,7 +15,7 @@
 vsup   vsrc  0    pwl(0 {powered * vdd} 10u {vdd})
 rsup   vsrc  vdd  1
 
-xtop   vdd 0 vref ready comp t0 t1 t2 t3 t4 t5
+xtop   vdd 0 vref ready comp restart t0 t1 t2 t3 t4 t5
 +      search shift hold short rst1 strobe ready_fsm  aldref_static
 
 * ---------------------------------------------------------------- code
@@ -96,8 +96,8 @@ cready  ready 0     20f
 * start-up
 .ic v(xtop.xsu.pd)       = {seed28}
 .ic v(xtop.xsu.sn)       = {seed29}
-.ic v(xtop.xsu.k1)       = {seed30}
-.ic v(xtop.xsu.k2)       = {seed31}
+.ic v(xtop.xsu.lc)       = {seed30}
+.ic v(xtop.xsu.lum)      = {seed31}
 .ic v(xtop.xsu.nr)       = {seed32}
 .ic v(xtop.xsu.inj)      = {seed33}
 .ic v(xtop.xsu.injb)     = {seed34}
@@ -135,7 +135,7 @@ cready  ready 0     20f
 set seeds = ( vref xtop.vg xtop.a xtop.b xtop.qc xtop.ibias xtop.inp xtop.x xtop.vout xtop.n1 xtop.nd xtop.sinkoff )
 set seeds = ( $seeds xtop.xamp.nbm xtop.xamp.ntm xtop.xamp.tail xtop.xamp.nfm xtop.xamp.idac xtop.xamp.nsr xtop.xamp.nsrs )
 set seeds = ( $seeds xtop.xamp.nsdm xtop.xamp.n7m xtop.xamp.p1 xtop.xamp.p2 xtop.xamp.s1 xtop.xamp.s2 xtop.xamp.nz xtop.xamp.xdac_ug )
-set seeds = ( $seeds xtop.xsu.pd xtop.xsu.sn xtop.xsu.k1 xtop.xsu.k2 xtop.xsu.nr xtop.xsu.inj xtop.xsu.injb xtop.xsu.rs )
+set seeds = ( $seeds xtop.xsu.pd xtop.xsu.sn xtop.xsu.lc xtop.xsu.lum xtop.xsu.nr xtop.xsu.inj xtop.xsu.injb xtop.xsu.rs )
 set seeds = ( $seeds xtop.xsu.lv xtop.xsu.rlm xtop.xsu.lvb xtop.xsu.plb xtop.xsu.plm xtop.xsu.pull xtop.xsu.pdm )
 set seeds = ( $seeds xtop.xsw.holdb xtop.xsw.shortb xtop.xsw.rst1b xtop.xcomp.tail xtop.xcomp.dp xtop.xcomp.dn )
 set seeds = ( $seeds xtop.xcomp.xp xtop.xcomp.xn xtop.xcomp.sp xtop.xcomp.rn xtop.xcomp.q xtop.xcomp.qb )

@@ -2,18 +2,18 @@
 * aldref_cal.spice  calibration FSM as a d_cosim instance
 * ======================================================================
 
-.subckt aldref_cal VDD VSS CLK RST_N COMP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+.subckt aldref_cal VDD VSS CLK RST_N COMP RESTART TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + SEARCH SHIFT HOLD SHORT RST1 STROBE READY
 
 * VDD is left open because the bridge levels come from the vdd parameter.
 
 * ---------------------------------------------------------------- inputs
-ain   [%vd(CLK VSS) %vd(RST_N VSS) %vd(COMP VSS)]
-+     [clk_d rst_n_d comp_d] aldref_cal_in
+ain   [%vd(CLK VSS) %vd(RST_N VSS) %vd(COMP VSS) %vd(RESTART VSS)]
++     [clk_d rst_n_d comp_d restart_d] aldref_cal_in
 
 * ---------------------------------------------------------------- sequencer
 * Vector order follows rtl/aldref_cal_cosim.sv, most significant bit first.
-afsm  [clk_d rst_n_d comp_d]
+afsm  [clk_d rst_n_d comp_d restart_d]
 +     [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
 +      search_d shift_d hold_d short_d rst1_d strobe_d ready_d] aldref_cal_fsm
 

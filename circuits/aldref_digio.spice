@@ -5,8 +5,9 @@
 
 .subckt aldref_digio VDD VSS
 + TRIM0_IN TRIM1_IN TRIM2_IN TRIM3_IN TRIM4_IN TRIM5_IN SEARCH_IN SHIFT_IN HOLD_IN
-+ SHORT_IN RST1_IN STROBE_IN READY_IN COMP_IN
++ SHORT_IN RST1_IN STROBE_IN READY_IN COMP_IN RESTART_IN
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH SHIFT HOLD SHORT RST1 STROBE READY COMP
++ RESTART
 
 * ----------------------------------------------------------------------------
 * Trim code
@@ -104,6 +105,12 @@ XPMA   CMB      COMP_IN  VDD  VDD  sg13_lv_pmos w=0.70u l=0.13u
 XNMB   COMP     CMB      VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
 XPMB   COMP     CMB      VDD  VDD  sg13_lv_pmos w=1.40u l=0.13u
 
+* RESTART
+XNQA   RQB      RESTART_IN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPQA   RQB      RESTART_IN VDD VDD sg13_lv_pmos w=0.70u l=0.13u
+XNQB   RESTART  RQB      VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
+XPQB   RESTART  RQB      VDD  VDD  sg13_lv_pmos w=1.40u l=0.13u
+
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
@@ -122,5 +129,6 @@ CWR    RST1     VSS  10f
 CWC    STROBE   VSS  10f
 CWY    READY    VSS  20f
 CWM    COMP     VSS  10f
+CWQ    RESTART  VSS  10f
 
 .ends aldref_digio

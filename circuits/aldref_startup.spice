@@ -2,7 +2,7 @@
 * aldref_startup.spice    Current-injection start-up for the core
 * ============================================================================
 
-.subckt aldref_startup VDD VSS VG X QC HOLD SINKOFF
+.subckt aldref_startup VDD VSS VG X QC HOLD SINKOFF RESTART
 
 * ---------------------------------------------------------------- R1-Q2 branch sense
 * Ten Nx=8 HBTs at the Q2 node carry 10/200 of the Q2 current, about 92 nA
@@ -19,23 +19,37 @@ xqs7  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
 xqs8  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
 xqs9  PD  QC  VSS  VSS  npn13G2  Nx=8  selft=0
 
-* 1:4 into SN, about 370 nA at tt
+* 1:16 into SN, so the sense is 0.8 of the Q2 current, 1.5 uA at tt
 xmpd  PD  PD  VDD  VDD  sg13_lv_pmos  w=1u  l=4u
-xmps  SN  PD  VDD  VDD  sg13_lv_pmos  w=1u  l=4u  m=4
+xmps  SN  PD  VDD  VDD  sg13_lv_pmos  w=1u  l=4u  m=16       ; 1:16, so no absolute keeper is needed on SN
 
 * PD follows a supply ramp through this plate rather than through the
 * diode, whose charging current would otherwise reach SN as a false sense.
+* At ff_hot some of it still reaches SN at 1:16 (about 0.3 uA at the end
+* of a 10 us ramp), which the legs-off clamp below holds down. A plate
+* large enough to stop it alone (28 um sides) slowed the sense so much
+* that the release at ss_cold came 2.5 us later.
 xcpd  PD  VDD  cap_cmim  w=14u  l=14u
 
 * ---------------------------------------------------------------- threshold
-* keeper, 130 nA at ff_hot to 250 nA at ff and -40 C
-* It holds SN low until the mirrored HBT current passes it, which is about
-* 55 % of the nominal Q2 current at ss_cold, 40 % at tt and 80 % at ff with
-* 1.32 V and -40 C, where a 1:3 mirror never released. A false state with
-* the HBTs off never passes it.
-xmk0  SN  VDD  K1   VSS  sg13_lv_nmos  w=0.15u  l=50u
-xmk1  K1  VDD  K2   VSS  sg13_lv_nmos  w=0.15u  l=50u
-xmk2  K2  VDD  VSS  VSS  sg13_lv_nmos  w=0.15u  l=50u
+* SN is pulled down by a copy of the core leg current, so the start-up
+* releases and stays released while 0.8 I_Q2 > 0.135 I_leg, that is while
+* Q2 carries more than 0.17 of the leg current. The working share is 0.37
+* at ss_cold, and code 63, which stands for an uncorrected offset of about
+* 12 mV, lowers it to 0.30 there and at ff, -40 C, 1.32 V. In the HBT-off
+* state at ss_cold the share is near zero.
+xmrf  RF  VG  VDD  VDD  sg13_lv_pmos  w=1u  l=10u             ; 0.135 of a leg's current, 10 um2 of gate on VG
+xmrd  RF  RF  VSS  VSS  sg13_lv_nmos  w=1u  l=4u
+xmrs  SN  RF  VSS  VSS  sg13_lv_nmos  w=1u  l=4u              ; 1:1, long for output resistance at SN
+
+* legs-off clamp
+* While the legs are off (ramp, zero-current state) the leg copy is zero
+* too, so LC is pulled up and SN is held low whatever the sense reads.
+* It lets go once the leg current passes about a fifth of nominal.
+xmlc  LC  RF   VSS  VSS  sg13_lv_nmos  w=1u    l=4u              ; copy of the leg copy, 0.5 uA
+xmlu  LC  VSS  LUM  VDD  sg13_lv_pmos  w=0.15u  l=50u             ; pull-up, about 0.1 uA
+xmlv  LUM VSS  VDD  VDD  sg13_lv_pmos  w=0.15u  l=50u
+xmcl  SN  LC   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 
 * power-up level of SN
 * The plate to VSS holds SN below the gate threshold while a fast ramp
@@ -50,6 +64,12 @@ xmn1n  INJ   SN    VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 xmn2n  INJ   HOLD  VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 xmi2p  INJB  INJ   VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u
 xmi2n  INJB  INJ   VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
+
+* request to the FSM, not SN
+* It is not masked by HOLD, so a sense that falls during the search or
+* after READY still reaches the logic.
+xmrqp  RESTART  SN  VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u
+xmrqn  RESTART  SN  VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 
 * ---------------------------------------------------------------- level stop
 * A quarter-size replica of a core mirror leg, powered only while injecting.
@@ -92,5 +112,7 @@ cwsn    SN    VSS  10f
 cwinj   INJ   VSS  10f
 cwlv    LV    VSS  5f
 cwpull  PULL  VSS  10f
+cwrq    RESTART  VSS  10f
+cwlc    LC    VSS  5f
 
 .ends aldref_startup

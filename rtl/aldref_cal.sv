@@ -6,6 +6,7 @@ module aldref_cal (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       COMP,
+    input  logic       RESTART,
     output logic [5:0] TRIM,
     output logic       SEARCH,
     output logic       SHIFT,
@@ -64,86 +65,125 @@ module aldref_cal (
     state_t state, next_rise, next_fall;
 
     // ------------------------------------------------------------------
+    // Start-up request
+    // ------------------------------------------------------------------
+    // RESTART comes from the start-up's sense comparator and has no timing
+    // relation to CLK. A request can be shorter than a clock cycle, so it
+    // sets restart_caught asynchronously, which holds until the first
+    // rising edge with RESTART low. Two flops then resolve it before the
+    // state logic reads it, two to three cycles after the request rises.
+    logic       restart_caught;
+    logic [1:0] restart_sync;
+    logic       restart;
+
+    always_ff @(posedge CLK or posedge RESTART) begin
+        if (RESTART)
+            restart_caught <= 1'b1;
+        else
+            restart_caught <= 1'b0;
+    end
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            restart_sync <= '0;
+        else
+            restart_sync <= {restart_sync[0], restart_caught};
+    end
+
+    assign restart = restart_sync[1];
+
+    // ------------------------------------------------------------------
     // Next state on either edge
     // ------------------------------------------------------------------
-    function automatic state_t advance(input state_t now, input logic comp, input logic rising);
+    // A request outside SETTLE means that the core has fallen out of its
+    // operating point, so every setting returns to its reset value, READY
+    // included, and SETTLE starts again. SETTLE itself ends only on a rising
+    // edge without a request.
+    function automatic state_t advance(input state_t now, input logic comp, input logic request,
+                                       input logic rising);
         state_t     next;
         logic [5:0] decided;
         logic [1:0] phase;
         next = now;
 
-        case (now.mode)
-            MODE_SETTLE: begin
-                if (rising) begin
-                    if (now.count == SETTLE_LAST) begin
-                        next.mode                    = MODE_SEARCH;
-                        next.count                   = '0;
-                        next.hold                    = 1'b1;
-                        next.rst1                    = 1'b1;
-                        next.shift                   = 1'b1;
-                        next.final_code              = TRIM_MID;
-                        next.bit_index               = 3'd5;
-                        {next.trim, next.search}     = aldref_search_setting(TRIM_MID);
-                    end else begin
-                        next.count = now.count + 5'd1;
-                    end
-                end
-            end
-
-            MODE_SEARCH: begin
-                next.count = now.count + 5'd1;
-                if (now.count == 5'd0) begin
-                    next.short_inputs = 1'b1;
-                end else begin
-                    phase = 2'((now.count - 5'd1) % 5'd3);
-                    case (phase)
-                        2'd0: next.rst1   = 1'b0;
-                        2'd1: next.strobe = 1'b1;
-                        default: begin
-                            decided                  = now.final_code;
-                            decided[now.bit_index]   = comp;
-                            next.strobe              = 1'b0;
-                            if (now.count == SEARCH_LAST) begin
-                                next.mode         = MODE_WAIT;
-                                next.count        = '0;
-                                next.final_code   = decided;
-                                next.trim         = decided;
-                                next.search       = 1'b0;
-                                next.shift        = 1'b0;
-                                next.hold         = 1'b0;
-                                next.short_inputs = 1'b0;
-                            end else begin
-                                decided[now.bit_index - 3'd1] = 1'b1;
-                                next.final_code              = decided;
-                                next.bit_index               = now.bit_index - 3'd1;
-                                next.rst1                    = 1'b1;
-                                {next.trim, next.search}     = aldref_search_setting(decided);
-                            end
+        if (rising && request && now.mode != MODE_SETTLE) begin
+            next = reset_state();
+        end else begin
+            case (now.mode)
+                MODE_SETTLE: begin
+                    if (rising) begin
+                        if (now.count == SETTLE_LAST && request) begin
+                            next.count = '0;
+                        end else if (now.count == SETTLE_LAST) begin
+                            next.mode                    = MODE_SEARCH;
+                            next.count                   = '0;
+                            next.hold                    = 1'b1;
+                            next.rst1                    = 1'b1;
+                            next.shift                   = 1'b1;
+                            next.final_code              = TRIM_MID;
+                            next.bit_index               = 3'd5;
+                            {next.trim, next.search}     = aldref_search_setting(TRIM_MID);
+                        end else begin
+                            next.count = now.count + 5'd1;
                         end
-                    endcase
-                end
-            end
-
-            MODE_WAIT: begin
-                if (rising) begin
-                    if (now.count == WAIT_LAST) begin
-                        next.mode  = MODE_READY;
-                        next.ready = 1'b1;
-                    end else begin
-                        next.count = now.count + 5'd1;
                     end
                 end
-            end
 
-            // Ready holds until reset
-            default: ;
-        endcase
+                MODE_SEARCH: begin
+                    next.count = now.count + 5'd1;
+                    if (now.count == 5'd0) begin
+                        next.short_inputs = 1'b1;
+                    end else begin
+                        phase = 2'((now.count - 5'd1) % 5'd3);
+                        case (phase)
+                            2'd0: next.rst1   = 1'b0;
+                            2'd1: next.strobe = 1'b1;
+                            default: begin
+                                decided                  = now.final_code;
+                                decided[now.bit_index]   = comp;
+                                next.strobe              = 1'b0;
+                                if (now.count == SEARCH_LAST) begin
+                                    next.mode         = MODE_WAIT;
+                                    next.count        = '0;
+                                    next.final_code   = decided;
+                                    next.trim         = decided;
+                                    next.search       = 1'b0;
+                                    next.shift        = 1'b0;
+                                    next.hold         = 1'b0;
+                                    next.short_inputs = 1'b0;
+                                end else begin
+                                    decided[now.bit_index - 3'd1] = 1'b1;
+                                    next.final_code              = decided;
+                                    next.bit_index               = now.bit_index - 3'd1;
+                                    next.rst1                    = 1'b1;
+                                    {next.trim, next.search}     = aldref_search_setting(decided);
+                                end
+                            end
+                        endcase
+                    end
+                end
+
+                MODE_WAIT: begin
+                    if (rising) begin
+                        if (now.count == WAIT_LAST) begin
+                            next.mode  = MODE_READY;
+                            next.ready = 1'b1;
+                        end else begin
+                            next.count = now.count + 5'd1;
+                        end
+                    end
+                end
+
+                // Ready holds until reset or a start-up request
+                default: ;
+            endcase
+        end
 
         return next;
     endfunction
 
-    assign next_rise = advance(state, COMP, 1'b1);
-    assign next_fall = advance(state, COMP, 1'b0);
+    assign next_rise = advance(state, COMP, restart, 1'b1);
+    assign next_fall = advance(state, COMP, restart, 1'b0);
 
     // ------------------------------------------------------------------
     // Dual-edge state register

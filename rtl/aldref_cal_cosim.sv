@@ -4,11 +4,11 @@
 
 // vlnggen lists ports in its own order, so every signal travels in one
 // input and one output vector. Bit order, MSB first as on the d_cosim line:
-//   INPUTS  = {CLK, RST_N, COMP}
+//   INPUTS  = {CLK, RST_N, COMP, RESTART}
 //   OUTPUTS = {TRIM[5:0], SEARCH, SHIFT, HOLD, SHORT, RST1, STROBE, READY}
 
 module aldref_cal_cosim (
-    input  logic [2:0]  INPUTS,
+    input  logic [3:0]  INPUTS,
     output logic [12:0] OUTPUTS
 );
 
@@ -16,24 +16,25 @@ module aldref_cal_cosim (
     logic       search, shift, hold, short_inputs, rst1, strobe, ready;
 
     aldref_cal core (
-        .CLK    (INPUTS[2]),
-        .RST_N  (INPUTS[1]),
-        .COMP   (INPUTS[0]),
-        .TRIM   (trim),
-        .SEARCH (search),
-        .SHIFT  (shift),
-        .HOLD   (hold),
-        .SHORT  (short_inputs),
-        .RST1   (rst1),
-        .STROBE (strobe),
-        .READY  (ready)
+        .CLK     (INPUTS[3]),
+        .RST_N   (INPUTS[2]),
+        .COMP    (INPUTS[1]),
+        .RESTART (INPUTS[0]),
+        .TRIM    (trim),
+        .SEARCH  (search),
+        .SHIFT   (shift),
+        .HOLD    (hold),
+        .SHORT   (short_inputs),
+        .RST1    (rst1),
+        .STROBE  (strobe),
+        .READY   (ready)
     );
 
     // At time zero the Verilated model finds RST_N already low and sees no
     // falling edge, so the reset values are forced here while RST_N is low.
     // This is what the asynchronous reset of the flops does in silicon.
     always_comb begin
-        if (INPUTS[1])
+        if (INPUTS[2])
             OUTPUTS = {trim, search, shift, hold, short_inputs, rst1, strobe, ready};
         else
             OUTPUTS = {6'd32, 7'b0000000};

@@ -14,7 +14,7 @@ vsup   vsrc  0    pwl(0 0 {tramp} {vdd})
 rsup   vsrc  vdd  1
 
 * ---------------------------------------------------------------- reference
-xtop   vdd 0 vref ready comp t0 t1 t2 t3 t4 t5
+xtop   vdd 0 vref ready comp restart t0 t1 t2 t3 t4 t5
 +      search hold short rst1 strobe ready_in  aldref_top
 
 * ---------------------------------------------------------------- loads
