@@ -19,7 +19,7 @@ FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
 # tuning such as -march=native reaches the model.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop forced-offset tempco-cost amptrim-cost powerup-step bench-step test layout clean
+.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop crossings-span forced-offset tempco-cost amptrim-cost powerup-step bench-step test layout clean
 
 all: build
 
@@ -95,6 +95,10 @@ bench-step: build layout
 # Loop bench at the five crossings, about 40 min of CPU.
 crossings-loop: build layout
 	sh runs/crossings/loop_newton.sh
+
+# Start-up span bench at the five crossings with codes 0, 32 and 63.
+crossings-span: build layout
+	sh runs/crossings/span.sh
 
 # Forced offsets from -12 to +12 mV at three corners, about 45 powerup runs.
 forced-offset: build
