@@ -19,7 +19,7 @@ FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
 # tuning such as -march=native reaches the model.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop crossings-span forced-offset tempco-cost amptrim-cost powerup-step bench-step test layout clean
+.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop crossings-span late-restart forced-offset tempco-cost amptrim-cost powerup-step bench-step test layout clean
 
 all: build
 
@@ -99,6 +99,10 @@ crossings-loop: build layout
 # Start-up span bench at the five crossings with codes 0, 32 and 63.
 crossings-span: build layout
 	sh runs/crossings/span.sh
+
+# Powerup at tt with the core forced off after READY, one 90 us run.
+late-restart: build layout
+	sh runs/late_restart/run.sh
 
 # Forced offsets from -12 to +12 mV at three corners, about 45 powerup runs.
 forced-offset: build
