@@ -22,8 +22,10 @@ rppd-degenerated input pair, so the correction is a code ratio times
 VREF·R_S/R3, flat over temperature and process. The start-up pulls VG down
 through a two-device lv stack until a replica of a mirror leg reaches about
 twice the nominal current, holds stage 2 and its sink off meanwhile, and
-lets go once the R1-Q2 branch conducts. It is gated off while the loop is
-open. The error amplifier with its trim DAC is drawn (layout/aldref_amp.py,
+lets go once the Q2 branch carries more than about 0.17 of the leg current,
+a ratio that holds at every trim code (Q2 carries 0.30 of it at code 63
+and 0.37 at code 32 at ss_cold). Its injection is masked while the loop is
+open, and its request returns the FSM to SETTLE. The error amplifier with its trim DAC is drawn (layout/aldref_amp.py,
 doc/aldref_amp_layout.png), and every bench simulates its extracted
 netlist.
 
@@ -45,7 +47,7 @@ closed-loop state.
     └──┬─────────┬───┘                       │
        N1        ND                          │
       S_12 ── X ──[ STAGE 2, Cc + Rz ]── VOUT ┘
-    COMP (N1 against ND) ──► FSM ──► TRIM[5:0], SEARCH, HOLD, SHORT, RST1, STROBE
+    COMP (N1 against ND), RESTART ──► FSM ──► TRIM[5:0], SEARCH, HOLD, SHORT, RST1, STROBE
 ```
 
 The nominal operating point at tt is given below, as the mirror bench
@@ -67,7 +69,7 @@ The blocks are one subcircuit a file in circuits/, as listed below.
 | Block | File | Contents |
 |---|---|---|
 | Core | aldref_core.spice | M_A, M_B, M_REF, M_BIAS, Q1, Q2, R1, R2A, R2B, R3 |
-| Start-up | aldref_startup.spice | R1-Q2 branch sense, level-stopped lv VG pull-down, stage-2 and sink hold-off |
+| Start-up | aldref_startup.spice | R1-Q2 branch sense against a copy of the leg current, legs-off clamp, level-stopped lv VG pull-down, stage-2 and sink hold-off, restart request |
 | Error amplifier | aldref_amp.spice | degenerated NMOS pair, PMOS mirror, stage 2, Cc, Rz (drawn) |
 | Trim DAC | aldref_trimdac.spice | 6-bit PMOS unit sources with held gates (C_U, 2 pF), steering, search unit and eight shift units (drawn) |
 | Latch | aldref_comp.spice | static NMOS preamplifier with rppd loads, StrongARM, SR latch |
@@ -102,6 +104,13 @@ edges) in the search. The table gives the timing after RST_N rises at 10 us.
 | CLOSE | 30.0 us, falling edge | closed | final code applied, SEARCH and SHIFT off |
 | WAIT | 30.5 to 35.5 us | closed | VREF settles |
 | READY | 35.5 us | closed | READY high |
+
+The start-up's request (RESTART, high while the start-up would inject) also
+reaches the FSM. SETTLE ends only on a rising edge without a request, and a
+request in SEARCH, WAIT or READY returns the FSM to SETTLE at code 32 with
+HOLD and READY low, so READY never stays high over a reference that is
+starting again (runs/late_restart). The request is caught by a flop set
+asynchronously and passes two flops before the state logic reads it.
 
 The latch fires on STROBE, which is high only for the half cycle between a
 bit's release and its read, so the closed loop sees no kickback after
@@ -235,7 +244,7 @@ the project, and each must be caught. The table below lists them.
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| sense_ratio: the start-up's sense mirror 1:1 in place of 1:4 | signoff/aldref.toml | startup_time at the three corners, on the 10 us ramp |
+| sense_ratio: the start-up's sense mirror 1:1 in place of 1:16 | signoff/aldref.toml | startup_span_request at the three corners and codes 0 and 63 (the request lasts all 60 us) |
 | vref_leg_length: the VREF leg of the core mirror at L = 3 um | signoff/aldref.toml | psrr_dc at the three corners, on a Newton operating point |
 | substrate_taps: rows without substrate or well ties | signoff/aldref_amp.toml | LU.b of layout/check_rules.py (make check-rules) |
 

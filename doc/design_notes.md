@@ -64,6 +64,41 @@ until 16.8 us to settle (startup at ss_cold). The SETTLE state ends at
 listed in signoff/pending (settle_sample), together with ff_hot, where the
 loop settles at 15.0 us.
 
+**Start-up fired again on an uncalibrated loop at ff, -40 C, 1.32 V.**
+With the first start-up (commit 1117525), startup_span at ff_cold_high
+never settled at code 63. The start-up fired again every few microseconds,
+VREF swung between 391 and 1128 mV over the last 30 us, and the last
+request came at 57.3 us. At code 48 VREF settled, but the sense stood at
+0.99 of the keeper current. The keeper set an absolute release current of
+about 250 nA, near 80 % of the nominal Q2 current through the 1:4 mirror,
+while an offset of that sign lowers the Q2 current by about 2.5 %/mV at
+-40 C. The start-up now compares the mirrored Q2 current (1:16, 0.8 of
+I_Q2) with a copy of the core leg current taken from VG (0.135 of a leg).
+It therefore stays released while Q2 carries more than about 0.17 of the
+leg current, against 0.30 at code 63 and 0.37 at code 32. Every held code
+from 0 to 63 settles at the three corners and the five crossings
+(runs/crossings/span.txt).
+
+**False sense on the supply ramp at 1:16.** With the 1:16 mirror,
+startup_span at ff_hot did not inject during the 10 us ramp. The sense
+HBTs' substrate capacitance charges through the mirror diode, and this
+current reached SN sixteen times over, about 0.35 uA, so SN stayed high
+until 20.5 us. A 28 um plate on PD removed it but slowed the sense, so the
+release at ss_cold came 2.5 us later and startup_span read 19.95 us at
+code 0. The plate is back at 14 um, and a legs-off clamp holds SN low while
+the leg copy is zero. The same clamp makes the zero-current state inject,
+so SN needs no absolute keeper.
+
+**Start-up request after SETTLE.** HOLD only masked the injection, so a
+start-up that fired during the search or after READY would have pulled VG
+with READY high. The FSM now reads the start-up's request (RESTART, the
+inverse of SN, not masked by HOLD) through aldref_digio. A flop set
+asynchronously catches it, and two flops resolve it before the state logic
+reads it. A request in SEARCH, WAIT or READY returns every setting to reset
+(code 32, HOLD and READY low), and SETTLE ends only on a rising edge
+without a request. In the late-restart run READY fell 2.3 us after the
+request and rose again at 73.5 us with code 31 (runs/late_restart).
+
 ## 3. Loop and amplifier
 
 **Phase margin 47.6 deg at tt.** The first amplifier crossed at 160 kHz
