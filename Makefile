@@ -19,7 +19,7 @@ FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
 # tuning such as -march=native reaches the model.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop forced-offset tempco-cost amptrim-cost powerup-step bench-step test layout clean
+.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop forced-offset forced-offset-crossings forced-offset-tt decision tempco-cost amptrim-cost powerup-step bench-step test layout clean
 
 all: build
 
@@ -99,6 +99,20 @@ crossings-loop: build layout
 # Forced offsets from -12 to +12 mV at three corners, about 45 powerup runs.
 forced-offset: build
 	sh runs/forced_offset/run.sh
+
+# Forced +-12 mV at ff_hot_wcs and ff_cold_high, extracted amplifier, 4 runs.
+forced-offset-crossings: build layout
+	sh runs/forced_offset/extracted.sh
+
+# Forced offsets across +-12 mV at tt, extracted amplifier, 5 runs.
+forced-offset-tt: build layout
+	NAME=tt CONFIG=signoff/aldref.toml CORNERS=tt OFFSETS=-0.012,-0.006,0,0.006,0.012 \
+	    sh runs/forced_offset/extracted.sh
+
+# Balance points of the amplifier and the first search decision at three
+# corners, about 20 short runs.
+decision: build layout
+	sh runs/decision/run.sh
 
 # Tempco bench CPU time, previous deck against this one, and 30 samples at tt.
 tempco-cost: build layout
