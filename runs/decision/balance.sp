@@ -119,9 +119,8 @@ end
 * ---------------------------------------------------------------- balance of each setting
 * A setting is code * 100 + search * 10 + shift: final codes 32 and 31,
 * and the search setting of the threshold between them. Each balance is
-* the secant through -0.5 and +0.5 mV, refined once from its own point.
-set vlow = -0.5e-3
-set vhigh = 0.5e-3
+* found by regula falsi (Illinois) inside -1 to +1 mV. The stage-2 current
+* grows exponentially with X, so a plain secant misses the closed balance.
 foreach setting 3200 3100 3611
   let code = floor($setting / 100)
   let searchbit = floor(($setting - 100 * code) / 10)
@@ -135,57 +134,97 @@ foreach setting 3200 3100 3611
   let level = $high * shiftbit
   alter vbh dc = $&level
 
-  alter vdiff dc = $vlow
-  op
-  let dn = v(n1) - v(nd)
-  let ic = i(vam)
-  set dnlow = "$&dn"
-  set iclow = "$&ic"
-  alter vdiff dc = $vhigh
-  op
-  let dn = v(n1) - v(nd)
-  let ic = i(vam)
-  set dnhigh = "$&dn"
-  set ichigh = "$&ic"
+  * 0 balances N1 against ND as the search does, 1 the stage-2 current
+  foreach quantity 0 1
+    set vlow = -1e-3
+    set vhigh = 1e-3
+    alter vdiff dc = $vlow
+    op
+    if $quantity = 0
+      let error = v(n1) - v(nd)
+    else
+      let error = i(vam)
+    end
+    set elow = "$&error"
+    alter vdiff dc = $vhigh
+    op
+    if $quantity = 0
+      let error = v(n1) - v(nd)
+    else
+      let error = i(vam)
+    end
+    set ehigh = "$&error"
+    let apart = $elow * $ehigh gt 0
+    if apart
+      echo "Error: no balance $quantity of setting $setting within 1 mV"
+      quit 1
+    end
 
-  let vopen = $vlow - $dnlow * ($vhigh - $vlow) / ($dnhigh - $dnlow)
-  let vclosed = $vlow - $iclow * ($vhigh - $vlow) / ($ichigh - $iclow)
-  let gain = ($dnhigh - $dnlow) / ($vhigh - $vlow)
-  set vopen = "$&vopen"
-  set vclosed = "$&vclosed"
-  set gain = "$&gain"
-
-  alter vdiff dc = $vopen
-  op
-  let dn = v(n1) - v(nd)
-  let vopen = $vopen - dn * ($vhigh - $vlow) / ($dnhigh - $dnlow)
-  set vopen$setting = "$&vopen"
-  set gain$setting = $gain
-
-  alter vdiff dc = $vclosed
-  op
-  let ic = i(vam)
-  let dn = v(n1) - v(nd)
-  let vclosed = $vclosed - ic * ($vhigh - $vlow) / ($ichigh - $iclow)
-  set vclosed$setting = "$&vclosed"
-  set xnd$setting = "$&dn"
+    set side = 0
+    set done = 0
+    set vlast = $vlow
+    repeat 30
+      let vnew = $vlow - $elow * ($vhigh - $vlow) / ($ehigh - $elow)
+      set vnew = "$&vnew"
+      alter vdiff dc = $vnew
+      op
+      if $quantity = 0
+        let error = v(n1) - v(nd)
+      else
+        let error = i(vam)
+      end
+      set enew = "$&error"
+      let dn = v(n1) - v(nd)
+      set dnnew = "$&dn"
+      let width = abs($vhigh - $vlow)
+      let step = abs($vnew - $vlast)
+      set vlast = $vnew
+      if width lt 1e-6 or step lt 5e-8
+        set done = 1
+        break
+      end
+      let below = $enew * $elow gt 0
+      if below
+        set vlow = $vnew
+        set elow = $enew
+        if $side = -1
+          let half = $ehigh / 2
+          set ehigh = "$&half"
+        end
+        set side = -1
+      else
+        set vhigh = $vnew
+        set ehigh = $enew
+        if $side = 1
+          let half = $elow / 2
+          set elow = "$&half"
+        end
+        set side = 1
+      end
+    end
+    if $done = 0
+      echo "Error: balance $quantity of setting $setting did not converge"
+      quit 1
+    end
+    set value$quantity$setting = $vnew
+    set nd$quantity$setting = $dnnew
+  end
 end
 
 * ---------------------------------------------------------------- figures, in mV at the (+) input
 let icore_ua = 1e6 * $ilast
-let open32_mv = 1e3 * $vopen3200
-let open31_mv = 1e3 * $vopen3100
-let opensearch_mv = 1e3 * $vopen3611
-let closed32_mv = 1e3 * $vclosed3200
-let closed31_mv = 1e3 * $vclosed3100
+let open32_mv = 1e3 * $value03200
+let open31_mv = 1e3 * $value03100
+let opensearch_mv = 1e3 * $value03611
+let closed32_mv = 1e3 * $value13200
+let closed31_mv = 1e3 * $value13100
 let step_mv = closed31_mv - closed32_mv
-let gain1 = $gain3200
-let x_nd_mv = 1e3 * $xnd3200
+let x_nd_mv = 1e3 * $nd13200
 let map_mv = opensearch_mv - (open31_mv + open32_mv) / 2
 let stage2_mv = closed32_mv - open32_mv
 let static_mv = opensearch_mv - (closed31_mv + closed32_mv) / 2
 print icore_ua open32_mv open31_mv opensearch_mv closed32_mv closed31_mv step_mv
-print gain1 x_nd_mv map_mv stage2_mv static_mv
+print x_nd_mv map_mv stage2_mv static_mv
 .endc
 
 .end

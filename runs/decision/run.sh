@@ -13,8 +13,8 @@ ROOT=$(pwd)
 HERE=$ROOT/runs/decision
 WORK=${WORK:-$ROOT/build/runs/decision}
 CORNERS=${CORNERS:-tt ff_hot ss_cold}
-REACH=${REACH:-0.6}
-STEPS=${STEPS:-4}
+REACH=${REACH:-0.15}
+STEPS=${STEPS:-3}
 COMMIT="$(git rev-parse --short HEAD)$(git diff --quiet -- circuits benches rtl signoff layout || echo ' with uncommitted changes')"
 
 rm -rf "$WORK"

@@ -44,7 +44,7 @@ def figures(log):
 
 
 def main(argv):
-    template, reach, steps, out = Path(argv[1]), float(argv[2]), int(argv[3]), Path(argv[4])
+    template, reach, steps, out = Path(argv[1]).resolve(), float(argv[2]), int(argv[3]), Path(argv[4]).resolve()
     userinit = template.parents[2] / "spice"
 
     # The template's own run at 0 mV is one end. The other end lies on the
@@ -55,8 +55,8 @@ def main(argv):
     far = -reach if rows[0]["keep"] == 0 else reach
     rows.append(run(template, out / f"vos_{far:+.4f}", far, userinit))
     low, high = sorted((0.0, far))
-    ends = {0.0: rows[0]["keep"], far: rows[1]["keep"]}
-    if ends[low] == ends[high]:
+    keep_low = rows[0]["keep"] if low == 0.0 else rows[1]["keep"]
+    if rows[0]["keep"] == rows[1]["keep"]:
         print(f"no flip between {low} and {high} mV")
         steps = 0
 
@@ -64,7 +64,7 @@ def main(argv):
         middle = (low + high) / 2
         values = run(template, out / f"vos_{middle:+.4f}", middle, userinit)
         rows.append(values)
-        if values["keep"] == ends[low]:
+        if values["keep"] == keep_low:
             low = middle
         else:
             high = middle
