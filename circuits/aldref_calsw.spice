@@ -3,7 +3,7 @@
 * Hold capacitor and calibration switches
 * ============================================================================
 
-.subckt aldref_calsw VDD VSS VG VOUT N1 X ND A B INP HOLD SHORT RST1
+.subckt aldref_calsw VDD VSS VG VOUT N1 X A B INP HOLD SHORT RST1
 
 * ----------------------------------------------------------------------------
 * Local complements
@@ -37,9 +37,15 @@ XSOP   VOUT   HOLD   VG    VDD  sg13_lv_pmos w=24.0u l=0.30u ng=4   $ covers VG 
 XS12N  N1     HOLDB  X     VSS  sg13_lv_nmos w=0.80u l=0.13u   $ under 1.5 fF on N1, pole far above the loop
 XS12P  N1     HOLD   X     VDD  sg13_lv_pmos w=0.80u l=0.13u
 
-* S_RST, N1 to ND
-XSRN   N1     RST1   ND    VSS  sg13_lv_nmos w=0.80u l=0.13u   $ resets N1 in well under one cycle
-XSRP   N1     RST1B  ND    VDD  sg13_lv_pmos w=0.80u l=0.13u
+* S_RST, N1 to X
+* Every trial starts from N1 at the held X, where the closed loop keeps N1,
+* and not at ND. Stage 2 needs X up to 9 mV off ND, and a search that
+* balances N1 against ND leaves that difference over the first stage's gain
+* (about 75) as offset once the loop closes. What the first stage still
+* gives during a reset goes into the held X, which stage 2 and Cc hold as a
+* Miller integrator, so VOUT moves by a few mV over the search.
+XSRN   N1     RST1   X     VSS  sg13_lv_nmos w=0.80u l=0.13u   $ resets N1 in well under one cycle
+XSRP   N1     RST1B  X     VDD  sg13_lv_pmos w=0.80u l=0.13u
 
 * S_IN, B to INP
 XSIN   B      SHORTB INP   VSS  sg13_lv_nmos w=2.00u l=0.13u   $ a few kohm at the operating point

@@ -11,9 +11,9 @@
 
 * N1 moves only about 10 mV for each code step by the strobe at ss_cold, so
 * the comparator must resolve about 1 mV. A StrongARM pair that matches this
-* well loads N1 heavily and kicks N1 and ND apart at the decision, because ND
-* recovers within a few ns and N1 does not. A static pair with resistor loads
-* takes the mismatch and keeps the latch's kickback off both nodes.
+* well loads N1 heavily and kicks it at the decision, and N1 does not recover
+* before the next trial. A static pair with resistor loads takes the
+* mismatch and keeps the latch's kickback off N1 and the held X.
 
 * bias, 0.5 uA at ss_cold to 1.0 uA at ff_cold with the tail
 XPB    BN    VSS   VDD   VDD  sg13_lv_pmos w=0.30u l=60.0u   $ gate on VSS, 0.14 uA at ss_cold, 0.29 uA at ff_cold

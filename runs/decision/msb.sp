@@ -28,8 +28,8 @@ xsu    vdd 0 vg x qc hold sinkoff  aldref_startup
 vforce inpf  inp  dc {vos}
 xamp   vdd 0 vg inpf a ibias n1 nd x vout
 +      trim0 trim1 trim2 trim3 trim4 trim5 search shift hold sinkoff  aldref_amp
-xsw    vdd 0 vg vout n1 x nd a b inp hold short rst1  aldref_calsw
-xcomp  vdd 0 n1 nd strobe comp_raw  aldref_comp
+xsw    vdd 0 vg vout n1 x a b inp hold short rst1  aldref_calsw
+xcomp  vdd 0 n1 x strobe comp_raw  aldref_comp
 xio    vdd 0
 +      t0 t1 t2 t3 t4 t5 search_in shift_in hold_in short_in rst1_in strobe_in ready_fsm comp_raw
 +      trim0 trim1 trim2 trim3 trim4 trim5
@@ -58,7 +58,8 @@ meas tran tsample when v(hold)=half rise=1
 let before_from = tsample - 1u
 let before_to = tsample - 0.1u
 let diff = v(a) - v(b)
-let n1nd = v(n1) - v(nd)
+* N1 against the latch's other input, the held X
+let n1nd = v(n1) - v(x)
 let xnd = v(x) - v(nd)
 meas tran diff_before avg diff from=$&before_from to=$&before_to
 meas tran x_nd avg xnd from=$&before_from to=$&before_to
