@@ -31,9 +31,12 @@ module aldref_cal (
     // SETTLE and WAIT count rising edges. The search counts half cycles:
     // step 0 samples, step 1 shorts the inputs, and each bit then takes
     // three steps (release, strobe, read with the next reset).
+    // WAIT lasts 8.5 us, so READY rises at 38.5 us. At ff_hot_wcs the loop
+    // crosses over near 107 kHz and the code step of a +12 mV offset moves
+    // VREF by about 100 mV, which takes about 7 us to come within 0.5 mV.
     localparam logic [4:0] SETTLE_LAST = 5'd10;
     localparam logic [4:0] SEARCH_LAST = 5'd18;
-    localparam logic [4:0] WAIT_LAST   = 5'd5;
+    localparam logic [4:0] WAIT_LAST   = 5'd8;
     localparam logic [5:0] TRIM_MID    = 6'd32;
 
     typedef struct packed {
