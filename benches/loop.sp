@@ -20,7 +20,7 @@ xcore  vdd 0 vgc a b qc vref ibias  aldref_core
 xsu    vdd 0 vgc x qc hold sinkoff  aldref_startup
 xamp   vdd 0 vgc inp a ibias n1 nd x vout
 +      t0 t1 t2 t3 t4 t5 search shift hold sinkoff  aldref_amp
-xsw    vdd 0 vgs vout n1 x a b inp hold short rst1  aldref_calsw
+xsw    vdd 0 vgs vout n1 x nd a b inp hold short rst1  aldref_calsw
 xcomp  vdd 0 n1 x strobe comp  aldref_comp
 xcode  t0 t1 t2 t3 t4 t5 search shift hold short rst1 strobe ready_fsm  held_code  code={code}
 

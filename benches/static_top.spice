@@ -14,7 +14,7 @@ xcore  VDD VSS VG A B QC VREF IBIAS  aldref_core
 xsu    VDD VSS VG X QC HOLD SINKOFF  aldref_startup
 xamp   VDD VSS VG INP A IBIAS N1 ND X VOUT
 +      TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEARCH SHIFT HOLD SINKOFF  aldref_amp
-xsw    VDD VSS VG VOUT N1 X A B INP HOLD SHORT RST1  aldref_calsw
+xsw    VDD VSS VG VOUT N1 X ND A B INP HOLD SHORT RST1  aldref_calsw
 xcomp  VDD VSS N1 X STROBE COMP  aldref_comp
 
 * READY follows READY_IN, as through its buffer

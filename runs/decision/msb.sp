@@ -28,7 +28,7 @@ xsu    vdd 0 vg x qc hold sinkoff  aldref_startup
 vforce inpf  inp  dc {vos}
 xamp   vdd 0 vg inpf a ibias n1 nd x vout
 +      trim0 trim1 trim2 trim3 trim4 trim5 search shift hold sinkoff  aldref_amp
-xsw    vdd 0 vg vout n1 x a b inp hold short rst1  aldref_calsw
+xsw    vdd 0 vg vout n1 x nd a b inp hold short rst1  aldref_calsw
 xcomp  vdd 0 n1 x strobe comp_raw  aldref_comp
 xio    vdd 0
 +      t0 t1 t2 t3 t4 t5 search_in shift_in hold_in short_in rst1_in strobe_in ready_fsm comp_raw
