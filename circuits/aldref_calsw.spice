@@ -93,5 +93,11 @@ XSSP   A      SHORTB INP   VDD  sg13_lv_pmos w=4.00u l=0.13u
 CWVG   VG     VSS    20f
 CWA    A      VSS    10f
 CWB    B      VSS    10f
+CWS    RSLOW  VSS    5f
+CWT    RSLOWB VSS    5f
+CWX    RSTX   VSS    10f
+CWXB   RSTXB  VSS    10f
+CWD    RSTD   VSS    10f
+CWDB   RSTDB  VSS    10f
 
 .ends aldref_calsw
