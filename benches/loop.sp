@@ -21,7 +21,7 @@ xsu    vdd 0 vgc x qc hold sinkoff restart  aldref_startup
 xamp   vdd 0 vgc inp a ibias n1 nd x vout
 +      t0 t1 t2 t3 t4 t5 search shift hold sinkoff  aldref_amp
 xsw    vdd 0 vgs vout n1 x nd a b inp hold short rst1  aldref_calsw
-xcomp  vdd 0 n1 nd strobe comp  aldref_comp
+xcomp  vdd 0 n1 x strobe comp  aldref_comp
 xcode  t0 t1 t2 t3 t4 t5 search shift hold short rst1 strobe ready_fsm restart  held_code  code={code}
 
 * ---------------------------------------------------------------- injection
