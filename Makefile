@@ -19,7 +19,7 @@ FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
 # tuning such as -march=native reaches the model.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop forced-offset tempco-cost amptrim-cost powerup-step bench-step test layout clean
+.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop forced-offset tempco-cost tempco-mismatch amptrim-cost powerup-step bench-step test layout clean
 
 all: build
 
@@ -68,6 +68,7 @@ corners: build
 # make mismatch CORNER=ss_cold runs the 30 fixed-seed samples at one corner.
 CORNER      ?= tt
 JOBS        ?= 8
+TEMPCO_JOBS ?= 3
 
 mismatch: build layout
 	$(SIGNOFF) sim $(CONFIG) powerup --corner $(CORNER) --samples 30 -j $(JOBS) \
@@ -103,6 +104,12 @@ forced-offset: build
 # Tempco bench CPU time, previous deck against this one, and 30 samples at tt.
 tempco-cost: build layout
 	sh runs/tempco_cost/run.sh
+
+# make tempco-mismatch CORNER=ss_cold runs the tempco bench over the 30
+# fixed-seed samples at one corner, three at a time unless TEMPCO_JOBS is set,
+# and records every sample in runs/tempco_mismatch/CORNER.txt.
+tempco-mismatch: layout
+	JOBS=$(TEMPCO_JOBS) sh runs/tempco_mismatch/run.sh $(CORNER)
 
 # Amptrim bench CPU time, previous deck against this one, and 30 samples at tt.
 amptrim-cost: layout

@@ -345,6 +345,8 @@ foreach celsius $walk
   let const.done[$slot] = 1
   let vbe = row[2]
   echo "Q1 VBE at $celsius C: $&vbe V"
+  let input_offset = row[3] - row[2]
+  echo "B - A at $celsius C: $&input_offset V"
   if vref_point > $vref_max
     set vref_max = "$&vref_point"
   end
@@ -356,7 +358,8 @@ end
 * ---------------------------------------------------------------- figures
 * Q1 runs below the VBE of 0.65 V from which the kit validates npn13G2 at
 * every point above about -30 C (0.43 V at 85 C), so these figures rest on
-* the model outside its validated range. The log lists VBE at each point.
+* the model outside its validated range. The log lists VBE at each point,
+* and B - A, the amplifier's input offset left at the held code.
 let trim_code = $found
 let vref_max = $vref_max
 let vref_min = $vref_min
