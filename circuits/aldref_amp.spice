@@ -59,9 +59,13 @@ xrs1   S1     TAIL   VSS  rppd  w=1u  l=83u
 xrs2   S2     TAIL   VSS  rppd  w=1u  l=83u
 
 * ---------------------------------------------------------------- mirror load
-* W/L = 4 so that ten of them give stage 2 its gm at 8 uA
-xm3    ND     ND     VDD  VDD  sg13_lv_pmos  w=4u  l=1u
-xm4    N1     ND     VDD  VDD  sg13_lv_pmos  w=4u  l=1u
+* W/L = 4 as the ten stage-2 units, so X sits near ND at balance. 16 um2
+* because the load's threshold mismatch reaches the input scaled by
+* gm3 (1/gm1 + n R_S), and its gm3 R_S part falls with temperature while
+* the trim holds the value found at power-up: at 4/1 um this was the
+* largest part of the offset drift.
+xm3    ND     ND     VDD  VDD  sg13_lv_pmos  w=8u  l=2u
+xm4    N1     ND     VDD  VDD  sg13_lv_pmos  w=8u  l=2u
 
 * ---------------------------------------------------------------- trim DAC
 * XDAC_UG is the held unit gate under the name that the extracted layout

@@ -89,12 +89,14 @@ xq2r17  QC  VSS  VSS  aldref_q2row
 xq2r18  QC  VSS  VSS  aldref_q2row
 xq2r19  QC  VSS  VSS  aldref_q2row
 
-* R1, PTAT leg, 5 x 99 um at 4.4 um (2180 um2)
-xr1a  B    R1a  VSS  rppd  w=4.4u  l=99u
-xr1b  R1a  R1b  VSS  rppd  w=4.4u  l=99u
-xr1c  R1b  R1c  VSS  rppd  w=4.4u  l=99u
-xr1d  R1c  R1d  VSS  rppd  w=4.4u  l=99u
-xr1e  R1d  QC   VSS  rppd  w=4.4u  l=99u
+* R1, PTAT leg, 5 x 99.85 um at 4.4 um (2200 um2). The length centres the
+* nominal slope between ss_cold, which rose 1.85 mV over -40 to 85 C, and
+* ff_hot, which peaked near 20 C. Each 0.1 um takes about 1 uV/C off VREF.
+xr1a  B    R1a  VSS  rppd  w=4.4u  l=99.85u
+xr1b  R1a  R1b  VSS  rppd  w=4.4u  l=99.85u
+xr1c  R1b  R1c  VSS  rppd  w=4.4u  l=99.85u
+xr1d  R1c  R1d  VSS  rppd  w=4.4u  l=99.85u
+xr1e  R1d  QC   VSS  rppd  w=4.4u  l=99.85u
 
 * R2A, CTAT leg at A, 10 x 145 um at 1.4 um (2030 um2)
 xr2a0  A     R2A0  VSS  rppd  w=1.4u  l=145u

@@ -413,13 +413,13 @@ def build(widths=None):
         d.via(RING_RIGHT - 0.3, row.track_y("VSS"), "Metal1", "Metal2", pads=())
 
     # ------------------------------------------------------------ load, stage 2, sink reference
-    # xm3 and xm4 are each drawn as two 2 um halves, which LVS merges, to give
+    # xm3 and xm4 are each drawn as two 4 um halves, which LVS merges, to give
     # the load a common centroid.
     nwell_bottom = pair_top + 2.0
     row = next_row("pmos", ["ND", "N1", "X", "VOUT", "NSR", "NSRS", "VG"], lift=2.0)
     for name in ["DUMMY", "A", "B", "B", "A", "DUMMY"]:
         nets = {"A": ("ND", "ND", "VDD"), "B": ("N1", "ND", "VDD"), "DUMMY": ("VDD", "VDD", "VDD")}[name]
-        row.mos("2u", "1u", 1, nets)
+        row.mos("4u", "2u", 1, nets)
     row.mos("40u", "1u", 10, ("VOUT", "X", "VDD"))
     row.mos("6u", "2u", 1, ("NSR", "VG", "NSRS"))
     close(row)
