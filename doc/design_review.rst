@@ -256,3 +256,137 @@ and the test or run that covers it.
      - loop, noise and psrr at every corner in CI;
        tests/test_newton_op.py; runs/loop_margin; loop at the five
        crossings, 69.6 to 73.6 deg (runs/crossings/loop_newton.txt)
+   * - F1
+     - At ff_cold_high the startup bench cut to its 10 us ramp, run for
+       60 us with the code held at 48 or 63, never settled: the start-up's
+       absolute release current sat near 80 % of the nominal Q2 current,
+       and an uncorrected offset lowers the Q2 current by about 2.5 %/mV
+       at -40 C. HOLD only masked the injection.
+     - The start-up compares the mirrored Q2 current (1:16) with a copy of
+       the leg current taken from VG, so it releases while Q2 carries more
+       than about 0.17 of the leg current, at every code. A legs-off clamp
+       makes the zero-current state inject. Its request (RESTART) returns
+       the FSM to SETTLE at code 32 with READY low, and SETTLE ends only
+       without a request.
+     - startup_span, startup_span_request and startup_span_off (project
+       rows, codes 0 and 63 at every CI corner); runs/crossings/span.txt
+       (five crossings, codes 0, 32 and 63); runs/late_restart; the
+       planted fault sense_ratio, caught by startup_span_request
+   * - F3
+     - READY was a timer with thin margin at the hot, slow-loop crossing:
+       a forced +12 mV at ff_hot_wcs left 2.28 mV of READY error at
+       35.5 us.
+     - WAIT lasts 8.5 us and READY rises at 38.5 us, inside the 40 us limit
+       and over the 36 us budget.
+     - runs/forced_offset/crossings.txt (-12 and +12 mV at ff_hot_wcs and
+       ff_cold_high); ready_time and ready_accuracy in CI
+   * - F4
+     - With no mismatch every corner picked code 31, leaving 0.22 mV at tt
+       and 0.34 mV at ff_hot: the search balanced stage 1 with N1 at ND,
+       the closed loop with N1 at X, up to 9 mV apart.
+     - Each reset ties N1 to ND and then to the held X for its last 250 ns,
+       and the latch compares N1 with X. Codes 32, 31 and 32 at tt,
+       ss_cold and ff_hot leave 0.180, 0.118 and 0.062 mV.
+     - runs/decision (balance points and the first decision's threshold);
+       powerup at the three corners in CI; runs/forced_offset/tt.txt
+   * - F5
+     - Under mismatch at ss_cold, trimmed at -40 C and held, the tempco of
+       one sample in 8 read 66.7 ppm/C (54.67 ppm/C worst of the 30 fixed
+       seeds): the stage-1 load's mismatch reaches the input partly
+       through gm3·R_S, which falls with temperature while the correction
+       stays flat.
+     - Stage-1 load at 8/2 um in place of 4/1 um, halving its mismatch
+       and the drift it causes, and R1 0.85 % longer to centre the nominal
+       slope between ss_cold and ff_hot.
+     - runs/tempco_mismatch (30 samples at ss_cold and ff_hot, drift split
+       in drift.txt, attempts.txt); tempco and tempco_mismatch in CI
+
+4. Findings on the start-up, restart and search reset
+-----------------------------------------------------
+
+The start-up threshold, the FSM's restart, the two-part search reset and
+the longer WAIT were read against the specification by a reviewer with no
+part in them, who ran the cases below (one ngspice process at a time, seed
+1, and Icarus for the logic). The table below gives each finding with its
+fix or its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 25 25
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix or status
+     - Covered by
+   * - R1
+     - serious
+     - A start-up request that cleared before SETTLE's last cycle was
+       ignored. At tt with a forced +6 mV offset and the supply dipped to
+       0.5 V for 2 us at 13.2 us, the requests ended at 17.26 us, the
+       sample came at 20.5 us with the held unit current 16 % high, and
+       the part ended at code 19 with 1.016 mV after calibration.
+     - A request in SETTLE holds its count at 4 at most, so SETTLE ends at
+       least six cycles after the last request (VREF took 5.6 us to come
+       within 1 mV after the dip). The count is not cleared, so the
+       request left from the ramp does not delay READY.
+     - the reviewer's Icarus bench, not committed (request cleared before
+       the last cycle: SETTLE ends 9.2 us after it); powerup in CI
+   * - R2
+     - minor
+     - The reset's R_T·C_T delay is 272 ns at tt and about 300 ns at
+       ss_cold. With a 30/70 clock the short resets kept an X part of
+       only 8 to 12 ns at ss_cold (code and residual unchanged).
+     - Open: a shorter delay (about 160 ns at ss_cold) with the ND part
+       checked at ff.
+     - signoff/pending (reset_delay)
+   * - R3
+     - minor
+     - Leakage into VG is read by no row. The new leg-copy gate puts
+       91 pA into VG at ff_hot, the whole start-up 82 pA net, against the
+       0.1 nA budget.
+     - Open: the startup bench should print the start-up's current at VG.
+     - signoff/pending (budgets)
+   * - R4
+     - minor
+     - A forced +12 mV at ff_cold_high and ff_hot_wcs ends at codes 0 and 1
+       with 0.532 and 0.671 mV left, over the 0.48 mV budget for forced
+       offsets: the search range does not reach 1 + 63·kappa of the
+       correction range there.
+     - Open.
+     - runs/forced_offset/crossings.txt; signoff/pending (budgets)
+   * - R5
+     - minor
+     - startup_slow at ff_cold_high with code 63 stopped at 492.6 us with a
+       time step too small in Q1.
+     - Open: the slow ramp is not shown at that crossing.
+     - signoff/pending (crossings_slow)
+   * - R6
+     - minor
+     - Any request, however short, recalibrates, and the inverter after SN
+       has no hysteresis.
+     - Open: a Schmitt stage on the request, and a recovery and removal
+       exception for the flow.
+     - signoff/pending (restart_filter)
+   * - R7
+     - minor
+     - The catch flop had no reset, so with CLK starting after RST_N the
+       request read as unknown for about three cycles.
+     - RST_N clears the catch flop too.
+     - the reviewer's Icarus bench, not committed (CLK started 0.7 us
+       after RST_N: no unknown output, READY at 39.5 us)
+   * - R8
+     - minor
+     - psrr_dc at ss_cold fell from 54.8 to 52.6 dB with the 8/2 um load.
+     - Open, over the 45 dB limit and under the 55 dB budget.
+     - psrr in CI; signoff/pending (budgets)
+
+The reviewer also ran, and found sound: no request during the search or
+WAIT at ss_cold with a 30/70 clock; a 2 us dip to 0.85 V at tt raises no
+request, and VREF is back within 1 mV 3.7 us after it; a request held high
+keeps READY low; RST_N falling with a request; a 30/70 clock gives READY at
+38.5 us; kickback onto X at the strobe of 0.01 to 0.02 mV at ss_cold; and
+READY error at most 0.43 mV with forced offsets of 12 mV at the two
+crossings. It reasoned, without a run, that the zero-current and HBT-off
+states both inject and that the sense ratio's mismatch (about 6 % sigma)
+stays well inside the 38 % worst release margin.

@@ -36,6 +36,7 @@ module aldref_cal (
     // crosses over near 107 kHz and the code step of a +12 mV offset moves
     // VREF by about 100 mV, which takes about 7 us to come within 0.5 mV.
     localparam logic [4:0] SETTLE_LAST = 5'd10;
+    localparam logic [4:0] SETTLE_HELD = 5'd4;
     localparam logic [4:0] SEARCH_LAST = 5'd18;
     localparam logic [4:0] WAIT_LAST   = 5'd8;
     localparam logic [5:0] TRIM_MID    = 6'd32;
@@ -75,12 +76,16 @@ module aldref_cal (
     // sets restart_caught asynchronously, which holds until the first
     // rising edge with RESTART low. Two flops then resolve it before the
     // state logic reads it, two to three cycles after the request rises.
+    // RST_N clears the catch too, so that no unknown reaches the SETTLE
+    // count when CLK starts after RST_N.
     logic       restart_caught;
     logic [1:0] restart_sync;
     logic       restart;
 
-    always_ff @(posedge CLK or posedge RESTART) begin
-        if (RESTART)
+    always_ff @(posedge CLK or posedge RESTART or negedge RST_N) begin
+        if (!RST_N)
+            restart_caught <= 1'b0;
+        else if (RESTART)
             restart_caught <= 1'b1;
         else
             restart_caught <= 1'b0;
@@ -100,8 +105,11 @@ module aldref_cal (
     // ------------------------------------------------------------------
     // A request outside SETTLE means that the core has fallen out of its
     // operating point, so every setting returns to its reset value, READY
-    // included, and SETTLE starts again. SETTLE itself ends only on a rising
-    // edge without a request.
+    // included, and SETTLE starts again. A request in SETTLE holds its count
+    // at SETTLE_HELD at most, so SETTLE ends at least six cycles after the
+    // last request: VREF took 5.6 us to come within 1 mV after a supply dip
+    // at tt. The count is not cleared, because the request left from the
+    // ramp reaches the state logic early in SETTLE.
     function automatic state_t advance(input state_t now, input logic comp, input logic request,
                                        input logic rising);
         state_t     next;
@@ -115,8 +123,8 @@ module aldref_cal (
             case (now.mode)
                 MODE_SETTLE: begin
                     if (rising) begin
-                        if (now.count == SETTLE_LAST && request) begin
-                            next.count = '0;
+                        if (request) begin
+                            next.count = (now.count < SETTLE_HELD) ? now.count + 5'd1 : SETTLE_HELD;
                         end else if (now.count == SETTLE_LAST) begin
                             next.mode                    = MODE_SEARCH;
                             next.count                   = '0;

@@ -47,7 +47,7 @@ closed-loop state.
     └──┬─────────┬───┘                       │
        N1        ND                          │
       S_12 ── X ──[ STAGE 2, Cc + Rz ]── VOUT ┘
-    COMP (N1 against ND), RESTART ──► FSM ──► TRIM[5:0], SEARCH, HOLD, SHORT, RST1, STROBE
+    COMP (N1 against X), RESTART ──► FSM ──► TRIM[5:0], SEARCH, HOLD, SHORT, RST1, STROBE
 ```
 
 The nominal operating point at tt is given below, as the mirror bench
@@ -70,10 +70,10 @@ The blocks are one subcircuit a file in circuits/, as listed below.
 |---|---|---|
 | Core | aldref_core.spice | M_A, M_B, M_REF, M_BIAS, Q1, Q2, R1, R2A, R2B, R3 |
 | Start-up | aldref_startup.spice | R1-Q2 branch sense against a copy of the leg current, legs-off clamp, level-stopped lv VG pull-down, stage-2 and sink hold-off, restart request |
-| Error amplifier | aldref_amp.spice | degenerated NMOS pair, PMOS mirror, stage 2, Cc, Rz (drawn) |
+| Error amplifier | aldref_amp.spice | degenerated NMOS pair, 8/2 um PMOS load, stage 2, Cc, Rz (drawn) |
 | Trim DAC | aldref_trimdac.spice | 6-bit PMOS unit sources with held gates (C_U, 2 pF), steering, search unit and eight shift units (drawn) |
-| Latch | aldref_comp.spice | static NMOS preamplifier with rppd loads, StrongARM, SR latch |
-| Switches | aldref_calsw.spice | C_HOLD (5 pF cap_cmim), S_OUT, S_12, S_RST, S_IN, S_SHORT |
+| Latch | aldref_comp.spice | static NMOS preamplifier with rppd loads, StrongARM, SR latch; compares N1 with X |
+| Switches | aldref_calsw.spice | C_HOLD (5 pF cap_cmim), S_OUT, S_12, S_RST (N1 to ND, then to X for 250 ns), S_IN, S_SHORT |
 | Logic interface | aldref_digio.spice | buffers between the FSM and the switches |
 | Top level | aldref_top.spice | wiring only |
 | FSM | rtl/aldref_cal.sv | calibration sequence, trim map |
@@ -100,10 +100,10 @@ edges) in the search. The table gives the timing after RST_N rises at 10 us.
 | SETTLE | 10.0 to 20.5 us | closed, code 32 | start-up, loop settles |
 | SAMPLE | 20.5 us, rising edge | open | VG held on C_HOLD, DAC unit gates held on C_U, X and VOUT held by stage 2 and Cc, SHIFT on |
 | SHORT | 21.0 us, falling edge | open | both amplifier inputs at node A |
-| SEARCH | 21.5 to 30.0 us | open | three half cycles a bit: N1 released from ND, STROBE, then COMP read with the next reset |
+| SEARCH | 21.5 to 30.0 us | open | three half cycles a bit: N1 released from the held X, STROBE, then COMP read with the next reset |
 | CLOSE | 30.0 us, falling edge | closed | final code applied, SEARCH and SHIFT off |
-| WAIT | 30.5 to 35.5 us | closed | VREF settles |
-| READY | 35.5 us | closed | READY high |
+| WAIT | 30.5 to 38.5 us | closed | VREF settles, also after a 12 mV code step at the slow-loop crossing |
+| READY | 38.5 us | closed | READY high |
 
 The start-up's request (RESTART, high while the start-up would inject) also
 reaches the FSM. SETTLE ends only on a rising edge without a request, and a
@@ -111,6 +111,12 @@ request in SEARCH, WAIT or READY returns the FSM to SETTLE at code 32 with
 HOLD and READY low, so READY never stays high over a reference that is
 starting again (runs/late_restart). The request is caught by a flop set
 asynchronously and passes two flops before the state logic reads it.
+
+Each reset ties N1 to ND and then, for its last 250 ns (an rppd and
+cap_cmim delay in aldref_calsw), to the held X, and the latch compares N1
+with X. The search therefore balances stage 1 where the closed loop keeps
+it, with N1 at the level that stage 2 needs, and a zero offset ends within
+half a code at every corner (runs/decision).
 
 The latch fires on STROBE, which is high only for the half cycle between a
 bit's release and its read, so the closed loop sees no kickback after
@@ -235,6 +241,12 @@ runs/ with the commit it ran on.
 | make powerup-step | runs/powerup_step | powerup at a 20 ns internal step against 5 ns, three corners and 30 samples at tt |
 | make tempco-dc | runs/tempco_dc | tempco on Newton operating points and DC sweeps against the transient bench, three corners and 30 samples at tt |
 | make bench-step | runs/bench_step | every bench with its present steps against the decks of ef154c2, three corners, and tempco and powerup over the 30 samples at tt |
+| make crossings-span | runs/crossings/span.txt | startup_span at the five crossings with codes 0, 32 and 63 |
+| make late-restart | runs/late_restart | powerup at tt with a start-up request forced after READY |
+| make forced-offset-crossings | runs/forced_offset/crossings.txt | powerup with forced offsets of -12 and +12 mV at ff_hot_wcs and ff_cold_high, extracted amplifier |
+| make forced-offset-tt | runs/forced_offset/tt.txt | powerup with forced offsets from -12 to +12 mV at tt, extracted amplifier |
+| make decision | runs/decision | balance points of the closed loop and of the search, and the first decision's threshold, at three corners |
+| make tempco-mismatch CORNER=... | runs/tempco_mismatch/CORNER.txt | tempco over the 30 fixed-seed samples at one corner |
 | make trim-map KAPPA=... | rtl/aldref_trim_map.svh | the search setting of every final code |
 
 Single benches run as `signoff sim signoff/aldref.toml BENCH --corner tt`.

@@ -99,6 +99,18 @@ reads it. A request in SEARCH, WAIT or READY returns every setting to reset
 without a request. In the late-restart run READY fell 2.3 us after the
 request and rose again at 73.5 us with code 31 (runs/late_restart).
 
+**Request that ends within SETTLE.** The first restart logic read the
+start-up's request only on SETTLE's last edge. With the supply dipped to
+0.5 V for 2 us at 13.2 us at tt and a forced +6 mV offset, the requests
+ended at 17.26 us, the sample came at 20.5 us on a loop still settling,
+with the held unit current 16 % high, and the part ended at code 19 with
+1.016 mV after calibration. A request in SETTLE now holds its count at 4 at
+most, so SETTLE ends at least six cycles after the last request. The count
+is not cleared, because the request left from the ramp reaches the state
+logic early in SETTLE and clearing it would move READY past 40 us. RST_N
+also clears the catch flop, which had no reset and read as unknown for
+three cycles when CLK started after RST_N.
+
 ## 3. Loop and amplifier
 
 **Phase margin 47.6 deg at tt.** The first amplifier crossed at 160 kHz
@@ -143,6 +155,27 @@ zero lies near the output pole, and the margin reads 72.4, 74.8 and
 after the start-up's overshoot, so at ss_cold VREF reaches its 1 % band
 0.37 us later and its 0.2 % band 0.94 us later.
 
+**Offset drift after a cold trim.** With the trim found at -40 C and held,
+the amplifier's residual offset drifted with temperature roughly in
+proportion to the offset the trim had cancelled. At ss_cold the worst of 30
+samples read 54.67 ppm/C, and the amplifier gave about 80 % of the drift's
+variance (runs/tempco_mismatch/drift.txt, split by the 6.37 mV of VREF a
+millivolt of B - A moves). The stage-1 load's threshold mismatch reaches
+the input as gm3·(1/gm1 + n·R_S), and its gm3·R_S part falls with
+temperature, while the source-injection correction stays flat to within a
+few per cent of itself. The load went from 4/1 to 8/2 um at the same W/L,
+which halved the amplifier's part of the drift. The worst sample then read
+26.68 ppm/C at ss_cold and 32.51 ppm/C at ff_hot on the branch that made
+the change (runs/tempco_mismatch, attempts.txt).
+
+**Nominal slope across corners.** The nominal VREF rose 2.0 mV from -40 to
+85 C at ss_cold, while at ff_hot it peaked near 20 C. About half of the
+ss_cold rise is a systematic drift of the amplifier's offset. R1 was
+lengthened by 0.85 % (5 x 99.85 um), which takes about 8 uV/C off the slope
+and balances the two corners. The nominal readings were 9.95 ppm/C at
+ss_cold and 13.29 ppm/C at ff_hot, and VREF at tt fell from 601.66 to
+599.30 mV. psrr_dc at ss_cold fell from 54.8 to 52.6 dB with the new load.
+
 ## 4. Calibration
 
 **Comparator polarity at the top level.** With the latch inputs swapped the
@@ -178,6 +211,37 @@ over -12 to +12 mV at tt, ss_cold and ff_hot. The correction per code is
 about 4 % smaller for negative totals than for positive ones (0.192 against
 0.200 mV a half step at ss_cold), and the search there lands one code high
 at -3 and -9 mV, which is what brings the worst residuals near 0.46 mV.
+
+**Search balanced at ND, loop balanced at X.** With no mismatch, powerup
+picked code 31 at every corner. This left 0.22 mV at tt and 0.34 mV at
+ff_hot, where code 32 leaves 0.18 and 0.06 mV. Each trial started from N1
+reset to ND and the latch compared N1 with ND, so the search found where
+stage 1 balances with its output at ND. The closed loop holds N1 where
+stage 2 needs X, which sat -1.5, +5.2 and -9.0 mV from ND at tt, ss_cold
+and ff_hot. Over a first-stage gain of 65 to 76, the loop therefore
+balances 0.020, -0.080 and 0.122 mV away from the search. The search
+setting lies within 1 uV of the middle of codes 31 and 32, and the release
+step and the latch moved the first decision by under 19 uV, so at zero
+offset the search stood on a tie (runs/decision). A reset now ties N1 to ND
+first and to the held X for its last 250 ns, and the latch compares N1
+with X. Powerup then ends at code 32 with 0.180 mV at tt, code 31 with
+0.118 mV at ss_cold and code 32 with 0.062 mV at ff_hot.
+
+**A reset into the held X moves VOUT.** A first version tied N1 to X for
+the whole reset. N1's swing from the previous trial and the first stage's
+current at the new code then went into X, which only stage 2 and Cc hold.
+VG stepped by 14 mV at tt when the loop closed (1.1 mV now), and the READY
+error at ff_hot_wcs with +12 mV was 1.04 mV at 38.5 us. The first part of
+each reset now ties N1 to ND, and the same case reads 0.43 mV
+(runs/forced_offset/crossings_final.txt).
+
+**READY after a large code step at ff_hot_wcs.** The loop crosses over near
+107 kHz there and settles with a time constant of about 1.46 us. A +12 mV
+offset leaves VREF about 100 mV low at close, and at 35.5 us it was still
+2.28 mV from its final value (runs/forced_offset/crossings.txt as committed
+in 1342b30). WAIT now
+lasts 8.5 us and READY rises at 38.5 us, inside the 40 us limit and over
+the 36 us budget, where the same case reads 0.43 mV.
 
 ## 5. Simulation
 
@@ -479,3 +543,7 @@ samples 6, 11 and 12 having spent over 20 min each in gmin and source
 stepping, and samples 16 to 30 had not run, where the transient bench ran
 all 30. The transient bench was made cheaper instead (runs/bench_step).
 
+**Time step at the reset change-over.** Without wire loads on the new
+reset control nodes, one tt run stopped with a time step too small in a Q1
+HBT at 24.25 us, the moment N1 switched from ND to X. 5 to 10 fF of
+estimated wire load on those nodes let the same run pass.
