@@ -113,7 +113,7 @@ cready  ready 0     20f
 * switches and latch
 .ic v(xtop.xsw.holdb)    = {seed43}
 .ic v(xtop.xsw.shortb)   = {seed44}
-.ic v(xtop.xsw.rst1b)    = {seed45}
+.ic v(xtop.xsw.rstdb)    = {seed45}
 .ic v(xtop.xcomp.tail)   = {seed46}
 .ic v(xtop.xcomp.dp)     = {seed47}
 .ic v(xtop.xcomp.dn)     = {seed48}
@@ -137,7 +137,7 @@ set seeds = ( $seeds xtop.xamp.nbm xtop.xamp.ntm xtop.xamp.tail xtop.xamp.nfm xt
 set seeds = ( $seeds xtop.xamp.nsdm xtop.xamp.n7m xtop.xamp.p1 xtop.xamp.p2 xtop.xamp.s1 xtop.xamp.s2 xtop.xamp.nz xtop.xamp.xdac_ug )
 set seeds = ( $seeds xtop.xsu.pd xtop.xsu.sn xtop.xsu.lc xtop.xsu.lum xtop.xsu.nr xtop.xsu.inj xtop.xsu.injb xtop.xsu.rs )
 set seeds = ( $seeds xtop.xsu.lv xtop.xsu.rlm xtop.xsu.lvb xtop.xsu.plb xtop.xsu.plm xtop.xsu.pull xtop.xsu.pdm )
-set seeds = ( $seeds xtop.xsw.holdb xtop.xsw.shortb xtop.xsw.rst1b xtop.xcomp.tail xtop.xcomp.dp xtop.xcomp.dn )
+set seeds = ( $seeds xtop.xsw.holdb xtop.xsw.shortb xtop.xsw.rstdb xtop.xcomp.tail xtop.xcomp.dp xtop.xcomp.dn )
 set seeds = ( $seeds xtop.xcomp.xp xtop.xcomp.xn xtop.xcomp.sp xtop.xcomp.rn xtop.xcomp.q xtop.xcomp.qb )
 set corner = $temp
 set failed = 0
