@@ -130,31 +130,39 @@ codes down so that the low end of the final codes is reachable.
 
 ## 4. Results
 
-The figures below were printed by the CI run of commit 1117525 (.ci/run in
+The figures below were printed by the CI run of commit 4899289 (.ci/run in
 a fresh clone with an empty HOME, which runs `signoff run` on
 signoff/aldref.toml and signoff/aldref_amp.toml) with ngspice-45, signoff
-1.6c and the kit's ihp-sg13g2 0.3.0. Every bench of the whole reference
-simulates the extracted aldref_amp with its trim DAC and the schematics of
-the other blocks. Rows with 30 samples use signoff's fixed seeds at tt. The
-table gives each row at the three corners.
+1.6c and the kit's ihp-sg13g2 0.3.0, except the two tempco rows. In that
+run the tempco bench stopped at its first line, because it seeded a reset
+node that the two-part search reset had removed, so both rows read as not
+measured and the run ended SIGNOFF FAIL. Commit 0d9ca9c seeds the new node,
+and its tempco runs (`signoff sim signoff/aldref.toml tempco` at the three
+corners and over the 30 samples at tt) give the tempco figures below. Every
+bench of the whole reference simulates the extracted aldref_amp with its
+trim DAC and the schematics of the other blocks. Rows with 30 samples use
+signoff's fixed seeds at tt. The table gives each row at the three corners.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| vref_typ, vref_corners | 588 to 612 mV at tt, 570 to 630 mV | 601.66 mV | 603.18 mV | 599.78 mV | powerup |
-| ready_time | at most 40 us | 35.50 us | 35.50 us | 35.50 us | powerup |
-| ready_accuracy | at most 1 mV | 0.010 mV | 0.006 mV | 0.004 mV | powerup |
-| supply_current | at most 80 uA at tt | 27.9 uA | | | powerup |
-| offset_after_cal | at most 0.6 mV in every sample | 0.543 mV, worst of 30 | | | powerup |
-| vref_sigma | at most 2.667 mV | 2.21 mV over 30 samples | | | powerup |
-| tempco | at most 60 ppm/C | 13.9 ppm/C | 26.7 ppm/C | 6.9 ppm/C | tempco |
-| tempco_mismatch | at most 60 ppm/C in every sample | 37.0 ppm/C, worst of 30 | | | tempco |
-| phase_margin | at least 55 deg | 72.4 deg | 74.8 deg | 70.0 deg | loop |
-| psrr_dc | at least 45 dB | 62.4 dB | 54.8 dB | 68.2 dB | psrr |
-| psrr_1mhz (stretch) | at least 20 dB | 23.0 dB | 22.4 dB | 23.1 dB | psrr |
-| noise (stretch) | at most 200 uV | 459 uV, missed | 433 uV, missed | 481 uV, missed | noise |
-| startup_time | at most 20 us | 13.3 us | 15.5 us | 15.3 us | startup |
+| vref_typ, vref_corners | 588 to 612 mV at tt, 570 to 630 mV | 596.77 mV | 601.59 mV | 594.10 mV | powerup |
+| ready_time | at most 40 us | 38.50 us | 38.50 us | 38.50 us | powerup |
+| ready_accuracy | at most 1 mV | 0.003 mV | 0.002 mV | 0.005 mV | powerup |
+| supply_current | at most 80 uA at tt | 28.7 uA | | | powerup |
+| offset_after_cal | at most 0.6 mV in every sample | 0.267 mV, worst of 30 | | | powerup |
+| vref_sigma | at most 2.667 mV | 1.93 mV over 30 samples | | | powerup |
+| tempco | at most 60 ppm/C | 6.5 ppm/C | 10.0 ppm/C | 13.3 ppm/C | tempco (0d9ca9c) |
+| tempco_mismatch | at most 60 ppm/C in every sample | 21.0 ppm/C, worst of 30 | | | tempco (0d9ca9c) |
+| phase_margin | at least 55 deg | 72.3 deg | 75.0 deg | 69.9 deg | loop |
+| psrr_dc | at least 45 dB | 68.7 dB | 52.8 dB | 76.8 dB | psrr |
+| psrr_1mhz (stretch) | at least 20 dB | 25.0 dB | 24.7 dB | 24.9 dB | psrr |
+| noise (stretch) | at most 200 uV | 341 uV, missed | 319 uV, missed | 361 uV, missed | noise |
+| startup_time | at most 20 us | 13.6 us | 15.7 us | 12.6 us | startup |
 | startup_off | at most 10 nA | under 0.01 nA | under 0.01 nA | under 0.01 nA | startup |
-| startup_time_slow (project row) | at most 1020 us | 729.6 us | 869.3 us | 701.3 us | startup_slow |
+| startup_time_slow (project row) | at most 1020 us | 726.0 us | 869.3 us | 698.1 us | startup_slow |
+| startup_span (project row), codes 0 / 63 | at most 20 us | 14.4 / 12.8 us | 17.2 / 14.6 us | 13.4 / 13.3 us | startup_span |
+| startup_span_request (project row), codes 0 / 63 | at most 20 us | 8.4 / 8.4 us | 9.9 / 9.9 us | 8.0 / 8.0 us | startup_span |
+| startup_span_off (project row), codes 0 / 63 | at most 10 nA | under 0.01 nA | under 0.01 nA | under 0.02 nA | startup_span |
 
 The temperature figures rest on VBE(T) of HBTs that run at about 10 nA an
 instance, VBE 0.53 V at 27 C and about 0.42 V at 85 C, below the 0.65 V
@@ -180,7 +188,7 @@ the planted layout fault caught.
 
 | Row | Limit | tt | Bench |
 |---|---|---|---|
-| amp_offset_after_trim | at most 0.6 mV in every sample | 0.196 mV, worst of 30 (extracted) | amptrim |
+| amp_offset_after_trim | at most 0.6 mV in every sample | 0.202 mV, worst of 30 (extracted) | amptrim |
 
 Other recorded runs give the figures below. Each names its record under
 runs/, with the commit it ran on.
@@ -196,6 +204,11 @@ runs/, with the commit it ran on.
 | runs/powerup_step | extracted amplifier, commit 7f73521 | powerup at a 20 ns internal step against 5 ns: the same codes, VREF within 0.1 uV and offsets within 1 nV at three corners and over 30 samples at tt, in 8508 s against 12,413 s; offset after calibration at most 0.543 mV over the 30 samples |
 | runs/amptrim_cost | extracted amplifier, deck of deef070 against that of b8762fb | one amptrim run takes 113, 100 and 77 s of CPU at tt, ss_cold and ff_hot against 300, 269 and 223 s, with 18 to 20 operating points against 54; over 30 samples at tt 2573 s against 7766 s, with the same codes, the core current within 10 pA and the offset within 9 nV, worst 0.2249 mV |
 | runs/tempco_cost | extracted amplifier, deck of 40eceec against that of 9e2669a | CPU of one tempco run 170, 167 and 162 s at tt, ss_cold and ff_hot against 768, 743 and 807 s for twelve transients, with the same figures; 30 samples at tt all run, worst 43.19 ppm/C |
+| runs/crossings/span.txt | extracted amplifier, commit 06aa325 | startup_span at the five crossings with codes 0, 32 and 63: every run settled by 15.9 us, the last request by 9.6 us, injection at 60 us under 0.02 nA |
+| runs/forced_offset/crossings.txt | extracted amplifier, commit 06aa325 | forced -12 and +12 mV at ff_hot_wcs and ff_cold_high: READY error at most 0.405 mV at 38.5 us; residual 0.009 and 0.027 mV at -12 mV, 0.671 and 0.532 mV at +12 mV (codes 1 and 0) |
+| runs/decision | extracted amplifier, commits 9c123be and b2431e6 | balance points of the closed loop and of the search, and the first decision's threshold, before and after the reset to the held X |
+| runs/late_restart | extracted amplifier, commit dd2e859 | a start-up request at 45.2 us drops READY at 47.5 us, and READY rises again at 73.5 us with code 31 |
+| runs/tempco_mismatch | extracted amplifier, commits 1b5b4c5 (ss_cold) and fc9e172 (ff_hot), before the merge with the start-up and reset changes | 30 samples a corner with the 8/2 um load and R1 of 5 x 99.85 um: worst 26.68 ppm/C at ss_cold and 32.51 ppm/C at ff_hot, against 54.67 ppm/C at ss_cold before (attempts.txt, drift split in drift.txt) |
 | runs/bench_step | extracted amplifier, CI run of 1117525 against the decks of ef154c2 | powerup without the clock's RC and with xtrtol = 7 and KLU, tempco's search, startup and startup_slow at larger internal steps and the transient operating points at 50 ns: the same codes and tc_ppm, offsets within 0.05 uV of the powerup_step table, start_us within 0.02 us, start_slow_us within 0.2 us, psrr_dc within 0.02 dB, the same phase margins |
 | runs/tempco_dc | extracted amplifier, commit 2ef7e0d (Rz of 10 kohm) | tempco on Newton operating points and DC sweeps: within 0.7 uV of the transient bench where it ran, 174 and 195 s against 258 and 276 s at tt and ff_hot, but no figures at ss_cold, and at tt figures from 10 of the first 15 samples before the sample run was stopped, so CI keeps the transient bench |
 | runs/psrr_attempts | schematic, commit 7a00117 | the DC rejection from two operating points is 58.6, 56.9 and 62.7 dB, where .ac read 48.3, 44.2 and 46.2 dB |
@@ -283,6 +296,15 @@ than its CPU time alone.
 | loop | 3 | 111 s | 0.6 % |
 | noise | 3 | 107 s | 0.6 % |
 
+The CI run of commit 4899289, after the start-up, reset and load changes,
+took 39 min 50 s and 11,757 s of CPU with nothing else running until its
+last 12 min, and its tempco runs stopped at their first line (see section
+4), which left out about 33 runs of 2 to 3 min each. With them back, CI
+would pass 40 min. Its faults check took 750 s, because under
+vref_leg_length at ss_cold the transient operating point failed and the
+ramped transient followed, and the loop at ff_hot took the same path (4.5
+min more). signoff/pending lists this as ci_time.
+
 One run of psrr under the fault vref_leg_length at ss_cold took 7.5 min,
 the tail of the faults check, because the power-up state at 50 ns steps
 stopped and the ramped transient followed. The power-up state of
@@ -294,14 +316,15 @@ on that change yet.
 
 Every figure not yet met and every part not built yet is listed in
 signoff/pending with its reason, and `make test` prints the list. The main
-open items are the VREF sigma at ff_hot (2.29 mV over 30 samples against
-the 2.13 mV budget, which the core's own mismatch sets, runs/mismatch), the
-noise stretch row, the offset after calibration over the 30 samples at tt
-(0.543 mV against the 0.48 mV budget) and the review findings F1 (start-up
-over the trim span), F3 and F4 (READY margin and the decision's offset) and
-F5 (temperature coefficient after a cold calibration). The model,
-the logic bench, the reset test, the flow, the faults aimed at the model and
-the logic, and the buffered VREF output are not built yet.
+open items are the noise stretch row (319 to 361 uV against 200 uV), the
+VREF sigma at ff_hot (2.29 mV over 30 samples against the 2.13 mV budget,
+runs/mismatch, not rerun since the load, reset and start-up changes), the
+budgets still missed (READY at 38.5 us against 36 us, psrr_dc at ss_cold,
+the residual for a forced +12 mV at two crossings, leakage into VG read by
+no row) and the review findings R2, R5 and R6 (doc/design_review.rst,
+section 4). The model, the logic bench, the reset test, the flow, the
+faults aimed at the model and the logic, and the buffered VREF output are
+not built yet.
 
 The design notes (doc/design_notes.md) keep each design failure met with
 its cause and fix, and the review table (doc/design_review.rst) gives each
