@@ -19,7 +19,7 @@ FSM_OBJ     := $(COSIM)/$(FSM_TOP)_obj
 # tuning such as -march=native reaches the model.
 unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS
 
-.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop crossings-span late-restart forced-offset forced-offset-crossings forced-offset-tt decision tempco-cost tempco-mismatch amptrim-cost powerup-step bench-step tempco-dc test layout clean
+.PHONY: all build trim-map typ corners mismatch mismatch-corners crossings crossings-loop crossings-psrr crossings-span psrr-scan late-restart forced-offset forced-offset-crossings forced-offset-tt decision tempco-cost tempco-mismatch amptrim-cost powerup-step bench-step tempco-dc test layout clean
 
 all: build
 
@@ -101,7 +101,15 @@ bench-step: build layout
 
 # Loop bench at the five crossings, about 40 min of CPU.
 crossings-loop: build layout
-	sh runs/crossings/loop_newton.sh
+	sh runs/crossings/newton.sh loop
+
+# Supply rejection bench at the five crossings, at their own supply and at 1.08 V.
+crossings-psrr: build layout
+	sh runs/crossings/newton.sh psrr
+
+# Core mirror width against psrr_dc, phase margin and noise, about 90 min of CPU.
+psrr-scan: build layout
+	python3 runs/psrr_low_supply/scan.py
 
 # Start-up span bench at the five crossings with codes 0, 32 and 63.
 crossings-span: build layout

@@ -13,9 +13,9 @@
 vsup   vdd  0  dc {vdd}
 
 * ---------------------------------------------------------------- core at nominal current
-* A 30/30 um diode sets VG from the bench's current, which the search below
+* A 40/30 um diode sets VG from the bench's current, which the search below
 * moves until A equals B, so the core sits where its own loop holds it.
-xmg    vg  vg  vdd  vdd  sg13_lv_pmos  w=30u  l=30u
+xmg    vg  vg  vdd  vdd  sg13_lv_pmos  w=40u  l=30u
 iref   vg  0   dc {iref}
 xcore  vdd 0 vg a b qc vref ibias  aldref_core
 

@@ -46,14 +46,14 @@ vhighref  refhigh   refcopy    dc  0.005
 vlowbias  biaslow   biascopy   dc -0.005
 vhighbias biashigh  biascopy   dc  0.005
 
-xlowa     alow      gcopy  vdd  vdd  sg13_lv_pmos  w=30u  l=30u
-xhigha    ahigh     gcopy  vdd  vdd  sg13_lv_pmos  w=30u  l=30u
-xlowb     blow      gcopy  vdd  vdd  sg13_lv_pmos  w=30u  l=30u
-xhighb    bhigh     gcopy  vdd  vdd  sg13_lv_pmos  w=30u  l=30u
-xlowref   reflow    gcopy  vdd  vdd  sg13_lv_pmos  w=30u  l=30u
-xhighref  refhigh   gcopy  vdd  vdd  sg13_lv_pmos  w=30u  l=30u
-xlowbias  biaslow   gcopy  vdd  vdd  sg13_lv_pmos  w=30u  l=30u
-xhighbias biashigh  gcopy  vdd  vdd  sg13_lv_pmos  w=30u  l=30u
+xlowa     alow      gcopy  vdd  vdd  sg13_lv_pmos  w=40u  l=30u
+xhigha    ahigh     gcopy  vdd  vdd  sg13_lv_pmos  w=40u  l=30u
+xlowb     blow      gcopy  vdd  vdd  sg13_lv_pmos  w=40u  l=30u
+xhighb    bhigh     gcopy  vdd  vdd  sg13_lv_pmos  w=40u  l=30u
+xlowref   reflow    gcopy  vdd  vdd  sg13_lv_pmos  w=40u  l=30u
+xhighref  refhigh   gcopy  vdd  vdd  sg13_lv_pmos  w=40u  l=30u
+xlowbias  biaslow   gcopy  vdd  vdd  sg13_lv_pmos  w=40u  l=30u
+xhighbias biashigh  gcopy  vdd  vdd  sg13_lv_pmos  w=40u  l=30u
 
 .control
 * Transient operating point with the supply ramped, as at power-up. Newton

@@ -38,12 +38,16 @@ xq9  C C E BN  npn13G2  Nx=8  selft=0
 .subckt aldref_core VDD VSS VG A B QC VREF IBIAS
 
 * mirror legs, 4 uA each
-* 30/30 um: 900 um2 for 0.06 % current match, gm/I 5.9 at tt and 6.8 at
-* ss_cold, VSD,sat 0.24 V against 0.40 V of headroom at ss_cold
-xma    A      VG  VDD  VDD  sg13_lv_pmos  w=30u  l=30u
-xmb    B      VG  VDD  VDD  sg13_lv_pmos  w=30u  l=30u
-xmref  VREF   VG  VDD  VDD  sg13_lv_pmos  w=30u  l=30u
-xmbias IBIAS  VG  VDD  VDD  sg13_lv_pmos  w=30u  l=30u
+* 40/30 um: 1200 um2 for 0.05 % current match, gm/I 6.7 at tt and 7.7 at
+* ss_cold, VSD,sat 0.22 V against 0.40 V of headroom at ss_cold. Fast and
+* hot at 1.08 V the VREF leg has 0.49 V of VSD against 0.65 V for A and B,
+* so its g_ds sets the DC rejection there. W = 40 rather than 30 lowers
+* VSD,sat there from 0.31 to 0.28 V, and the rejection rises from 44.9 to
+* 49.4 dB (runs/psrr_low_supply). Wider legs cost phase margin and noise.
+xma    A      VG  VDD  VDD  sg13_lv_pmos  w=40u  l=30u
+xmb    B      VG  VDD  VDD  sg13_lv_pmos  w=40u  l=30u
+xmref  VREF   VG  VDD  VDD  sg13_lv_pmos  w=40u  l=30u
+xmbias IBIAS  VG  VDD  VDD  sg13_lv_pmos  w=40u  l=30u
 
 * Q1, 200 x Nx=1, 10 nA an instance
 xq1r00  A  VSS  VSS  aldref_q1row

@@ -38,7 +38,7 @@ xcpd  PD  VDD  cap_cmim  w=14u  l=14u
 * at ss_cold, and code 63, which stands for an uncorrected offset of about
 * 12 mV, lowers it to 0.30 there and at ff, -40 C, 1.32 V. In the HBT-off
 * state at ss_cold the share is near zero.
-xmrf  RF  VG  VDD  VDD  sg13_lv_pmos  w=1u  l=10u             ; 0.135 of a leg's current, 10 um2 of gate on VG
+xmrf  RF  VG  VDD  VDD  sg13_lv_pmos  w=1.16u  l=10u          ; 0.135 of a leg's current, 12 um2 of gate on VG
 xmrd  RF  RF  VSS  VSS  sg13_lv_nmos  w=1u  l=4u
 xmrs  SN  RF  VSS  VSS  sg13_lv_nmos  w=1u  l=4u              ; 1:1, long for output resistance at SN
 
@@ -77,7 +77,7 @@ xmrqn  RESTART  SN  VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u
 * nominal leg current, and the pull-down stops there, so VG is never pulled
 * far past its working level and the loop settles from a bounded start.
 xmre   RS    INJB  VDD  VDD  sg13_lv_pmos  w=1u    l=0.5u
-xmrp   LV    VG    RS   VDD  sg13_lv_pmos  w=7.5u  l=30u       ; W/L a quarter of the mirror
+xmrp   LV    VG    RS   VDD  sg13_lv_pmos  w=10u   l=30u       ; W/L a quarter of the mirror
 xrl    LV    RLM   VSS  rppd  w=0.5u  l=200u                    ; R_L, 2 x 104 kohm
 xrl2   RLM   VSS   VSS  rppd  w=0.5u  l=200u
 

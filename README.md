@@ -15,7 +15,7 @@ raises READY.
 ## 1. Design
 
 The core is a Banba cell with 1:8 npn13G2 diodes (Q1 is 200 instances of
-Nx=1, Q2 is 200 instances of Nx=8), rppd resistors and 30/30 um PMOS
+Nx=1, Q2 is 200 instances of Nx=8), rppd resistors and 40/30 um PMOS
 mirrors. A two-stage Miller amplifier forces node B to node A. Its offset
 trim injects binary-weighted current into the source nodes of the
 rppd-degenerated input pair, so the correction is a code ratio times
