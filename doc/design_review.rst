@@ -300,6 +300,11 @@ and the test or run that covers it.
        slope between ss_cold and ff_hot.
      - runs/tempco_mismatch (30 samples at ss_cold and ff_hot, drift split
        in drift.txt, attempts.txt); tempco and tempco_mismatch in CI
+   * - F6
+     - psrr_dc read 44.90 dB at ff, 85 C, 1.08 V, a crossing that no CI
+       corner held.
+     - Core mirror legs at 40/30 um in place of 30/30 um: 49.4 dB.
+     - psrr_dc_low_supply in CI; runs/crossings/psrr_newton.txt
 
 4. Findings on the start-up, restart and search reset
 -----------------------------------------------------
@@ -378,8 +383,8 @@ fix or its status.
    * - R8
      - minor
      - psrr_dc at ss_cold fell from 54.8 to 52.6 dB with the 8/2 um load.
-     - Open, over the 45 dB limit and under the 55 dB budget.
-     - psrr in CI; signoff/pending (budgets)
+     - The 40/30 um core mirror legs of F6 raise it to 57.2 dB.
+     - psrr in CI
 
 The reviewer also ran, and found sound: no request during the search or
 WAIT at ss_cold with a 30/70 clock; a 2 us dip to 0.85 V at tt raises no

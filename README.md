@@ -211,6 +211,8 @@ runs/, with the commit it ran on.
 | runs/tempco_mismatch | extracted amplifier, commits 1b5b4c5 (ss_cold) and fc9e172 (ff_hot), before the merge with the start-up and reset changes | 30 samples a corner with the 8/2 um load and R1 of 5 x 99.85 um: worst 26.68 ppm/C at ss_cold and 32.51 ppm/C at ff_hot, against 54.67 ppm/C at ss_cold before (attempts.txt, drift split in drift.txt) |
 | runs/bench_step | extracted amplifier, CI run of 1117525 against the decks of ef154c2 | powerup without the clock's RC and with xtrtol = 7 and KLU, tempco's search, startup and startup_slow at larger internal steps and the transient operating points at 50 ns: the same codes and tc_ppm, offsets within 0.05 uV of the powerup_step table, start_us within 0.02 us, start_slow_us within 0.2 us, psrr_dc within 0.02 dB, the same phase margins |
 | runs/tempco_dc | extracted amplifier, commit 2ef7e0d (Rz of 10 kohm) | tempco on Newton operating points and DC sweeps: within 0.7 uV of the transient bench where it ran, 174 and 195 s against 258 and 276 s at tt and ff_hot, but no figures at ss_cold, and at tt figures from 10 of the first 15 samples before the sample run was stopped, so CI keeps the transient bench |
+| runs/psrr_low_supply/scan.txt | extracted amplifier, commit 1745f22 (its uncommitted changes were in signoff/pending only) | core mirror legs of 30, 36, 40, 45 and 60 um by 30 um: psrr_dc at ff_hot, 1.08 V 44.90, 47.99, 49.36, 50.62 and 52.42 dB; phase margin at ff_hot 69.9, 65.6, 62.9, 59.7 and 51.0 deg; noise at ff_hot 361, 377, 386, 397 and 425 uV |
+| runs/crossings/psrr_newton.txt | extracted amplifier, commit 1745f22 (40/30 um legs) | psrr at the five crossings, at their own supply and at 1.08 V: psrr_dc at least 49.36 dB (ff_hot_low), psrr_1mhz 21.6 to 29.4 dB |
 | runs/psrr_attempts | schematic, commit 7a00117 | the DC rejection from two operating points is 58.6, 56.9 and 62.7 dB, where .ac read 48.3, 44.2 and 46.2 dB |
 
 ## 5. Running
@@ -319,8 +321,7 @@ signoff/pending with its reason, and `make test` prints the list. The main
 open items are the noise stretch row (319 to 361 uV against 200 uV), the
 VREF sigma at ff_hot (2.29 mV over 30 samples against the 2.13 mV budget,
 runs/mismatch, not rerun since the load, reset and start-up changes), the
-budgets still missed (READY at 38.5 us against 36 us, psrr_dc at ss_cold,
-the residual for a forced +12 mV at two crossings, leakage into VG read by
+budgets still missed (READY at 38.5 us against 36 us, the residual for a forced +12 mV at two crossings, leakage into VG read by
 no row) and the review findings R2, R5 and R6 (doc/design_review.rst,
 section 4). The model, the logic bench, the reset test, the flow, the
 faults aimed at the model and the logic, and the buffered VREF output are

@@ -176,6 +176,21 @@ and balances the two corners. The nominal readings were 9.95 ppm/C at
 ss_cold and 13.29 ppm/C at ff_hot, and VREF at tt fell from 601.66 to
 599.30 mV. psrr_dc at ss_cold fell from 54.8 to 52.6 dB with the new load.
 
+**DC rejection fast and hot at 1.08 V.** psrr ran only at the three CI
+corners, none of them hot at low supply, and at ff, 85 C, 1.08 V it read
+44.90 dB against 45 dB. There VREF sits 0.16 V above A and B, so the VREF
+leg of the core mirror had 0.49 V of VSD against 0.65 V for the A and B
+legs, with VSD,sat at 0.31 V: its g_ds read 76.6 nS against 28.9 nS
+(mirror bench at ff_hot, 1.08 V, commit 8774935), and the legs' output
+conductances no longer cancelled through the loop. At ss_cold the order is
+reversed, since A and B sit at 0.66 V. The legs went from 30/30 to 40/30 um,
+which lowers VSD,sat to 0.28 V and the VREF leg's g_ds to 55.4 nS against
+27.6 nS, and the figure to 49.4 dB; psrr_dc_low_supply now runs psrr at
+1.08 V at every corner. Of the widths tried (runs/psrr_low_supply/scan.txt),
+45/30 um read 50.6 dB with the noise up 9.8 % at ff_hot, and 60/30 um read
+52.4 dB with the phase margin at ff_hot down to 51.0 deg and the noise up
+16 %.
+
 ## 4. Calibration
 
 **Comparator polarity at the top level.** With the latch inputs swapped the
