@@ -52,17 +52,17 @@ closed-loop state.
 
 The nominal operating point at tt is given below, as the mirror bench
 printed it (`signoff sim signoff/aldref.toml mirror --corner tt` on commit
-91012ad, schematic amplifier).
+7b941d8, extracted amplifier).
 
 | Node or branch | Value |
 |---|---|
 | VDD | 1.2 V |
-| VG | 0.528 V (VSG 672 mV) |
+| VG | 0.550 V (VSG 650 mV) |
 | A, B | 0.542 V |
-| VREF | 0.599 V |
-| Core leg current | 3.90 uA each in M_A, M_B, M_REF, M_BIAS |
+| VREF | 0.597 V |
+| Core leg current | 3.88 uA each in M_A, M_B, M_REF, M_BIAS |
 | Stage-2 current | 8 uA (design value) |
-| Supply current | 27.9 uA (powerup, CI run of f18f230) |
+| Supply current | 28.1 uA (powerup, CI run of 7b941d8) |
 
 The blocks are one subcircuit a file in circuits/, as listed below.
 
@@ -130,38 +130,35 @@ codes down so that the low end of the final codes is reachable.
 
 ## 4. Results
 
-The figures below were printed by the CI run of commit 4899289 (.ci/run in
+The figures below were printed by the CI run of commit 7b941d8 (.ci/run in
 a fresh clone with an empty HOME, which runs `signoff run` on
 signoff/aldref.toml and signoff/aldref_amp.toml) with ngspice-45, signoff
-1.6c and the kit's ihp-sg13g2 0.3.0, except the two tempco rows. In that
-run the tempco bench stopped at its first line, because it seeded a reset
-node that the two-part search reset had removed, so both rows read as not
-measured and the run ended SIGNOFF FAIL. Commit 0d9ca9c seeds the new node,
-and its tempco runs (`signoff sim signoff/aldref.toml tempco` at the three
-corners and over the 30 samples at tt) give the tempco figures below. Every
-bench of the whole reference simulates the extracted aldref_amp with its
-trim DAC and the schematics of the other blocks. Rows with 30 samples use
-signoff's fixed seeds at tt. The table gives each row at the three corners.
+1.6c and the kit's ihp-sg13g2 0.3.0. signoff/aldref.toml ended SIGNOFF OPEN
+and signoff/aldref_amp.toml SIGNOFF PASS. Every bench of the whole
+reference simulates the extracted aldref_amp with its trim DAC and the
+schematics of the other blocks. Rows with 30 samples use signoff's fixed
+seeds at tt. The table gives each row at the three corners.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| vref_typ, vref_corners | 588 to 612 mV at tt, 570 to 630 mV | 596.77 mV | 601.59 mV | 594.10 mV | powerup |
+| vref_typ, vref_corners | 588 to 612 mV at tt, 570 to 630 mV | 596.53 mV | 601.39 mV | 593.79 mV | powerup |
 | ready_time | at most 40 us | 38.50 us | 38.50 us | 38.50 us | powerup |
 | ready_accuracy | at most 1 mV | 0.003 mV | 0.002 mV | 0.005 mV | powerup |
-| supply_current | at most 80 uA at tt | 28.7 uA | | | powerup |
-| offset_after_cal | at most 0.6 mV in every sample | 0.267 mV, worst of 30 | | | powerup |
-| vref_sigma | at most 2.667 mV | 1.93 mV over 30 samples | | | powerup |
-| tempco | at most 60 ppm/C | 6.5 ppm/C | 10.0 ppm/C | 13.3 ppm/C | tempco (0d9ca9c) |
-| tempco_mismatch | at most 60 ppm/C in every sample | 21.0 ppm/C, worst of 30 | | | tempco (0d9ca9c) |
-| phase_margin | at least 55 deg | 72.3 deg | 75.0 deg | 69.9 deg | loop |
-| psrr_dc | at least 45 dB | 68.7 dB | 52.8 dB | 76.8 dB | psrr |
-| psrr_1mhz (stretch) | at least 20 dB | 25.0 dB | 24.7 dB | 24.9 dB | psrr |
-| noise (stretch) | at most 200 uV | 341 uV, missed | 319 uV, missed | 361 uV, missed | noise |
-| startup_time | at most 20 us | 13.6 us | 15.7 us | 12.6 us | startup |
+| supply_current | at most 80 uA at tt | 28.1 uA | | | powerup |
+| offset_after_cal | at most 0.6 mV in every sample | 0.250 mV, worst of 30 | | | powerup |
+| vref_sigma | at most 2.667 mV | 1.92 mV over 30 samples | | | powerup |
+| tempco | at most 60 ppm/C | 7.5 ppm/C | 9.8 ppm/C | 15.0 ppm/C | tempco |
+| tempco_mismatch | at most 60 ppm/C in every sample | 22.7 ppm/C, worst of 30 | | | tempco |
+| phase_margin | at least 55 deg | 65.4 deg | 68.1 deg | 62.9 deg | loop |
+| psrr_dc | at least 45 dB | 64.8 dB | 57.2 dB | 69.4 dB | psrr |
+| psrr_dc_low_supply (project row), at 1.08 V | at least 45 dB | 56.5 dB | 57.2 dB | 49.4 dB | psrr |
+| psrr_1mhz (stretch) | at least 20 dB | 25.4 dB | 24.9 dB | 25.3 dB | psrr |
+| noise (stretch) | at most 200 uV | 363 uV, missed | 338 uV, missed | 386 uV, missed | noise |
+| startup_time | at most 20 us | 13.2 us | 15.3 us | 12.2 us | startup |
 | startup_off | at most 10 nA | under 0.01 nA | under 0.01 nA | under 0.01 nA | startup |
-| startup_time_slow (project row) | at most 1020 us | 726.0 us | 869.3 us | 698.1 us | startup_slow |
-| startup_span (project row), codes 0 / 63 | at most 20 us | 14.4 / 12.8 us | 17.2 / 14.6 us | 13.4 / 13.3 us | startup_span |
-| startup_span_request (project row), codes 0 / 63 | at most 20 us | 8.4 / 8.4 us | 9.9 / 9.9 us | 8.0 / 8.0 us | startup_span |
+| startup_time_slow (project row) | at most 1020 us | 704.5 us | 868.1 us | 673.6 us | startup_slow |
+| startup_span (project row), codes 0 / 63 | at most 20 us | 14.2 / 14.7 us | 16.9 / 16.3 us | 12.9 / 14.1 us | startup_span |
+| startup_span_request (project row), codes 0 / 63 | at most 20 us | 8.7 / 8.7 us | 10.1 / 10.1 us | 8.2 / 8.2 us | startup_span |
 | startup_span_off (project row), codes 0 / 63 | at most 10 nA | under 0.01 nA | under 0.01 nA | under 0.02 nA | startup_span |
 
 The temperature figures rest on VBE(T) of HBTs that run at about 10 nA an
@@ -252,6 +249,8 @@ runs/ with the commit it ran on.
 | make tempco-cost | runs/tempco_cost | CPU time of the tempco bench against the twelve-transient version, three corners, and its 30 samples at tt |
 | make crossings | runs/crossings | startup, loop and powerup at the crossings of the supply and temperature ranges |
 | make crossings-loop | runs/crossings/loop_newton.txt | loop at the five crossings on a Newton operating point |
+| make crossings-psrr | runs/crossings/psrr_newton.txt | psrr at the five crossings on a Newton operating point, at their own supply and at 1.08 V |
+| make psrr-scan | runs/psrr_low_supply/scan.txt | psrr, loop and noise with core mirror legs of 30, 36, 40, 45 and 60 um by 30 um |
 | make amptrim-cost | runs/amptrim_cost | CPU time of the amptrim bench against the bisection version, three corners, and its 30 samples at tt |
 | make powerup-step | runs/powerup_step | powerup at a 20 ns internal step against 5 ns, three corners and 30 samples at tt |
 | make tempco-dc | runs/tempco_dc | tempco on Newton operating points and DC sweeps against the transient bench, three corners and 30 samples at tt |
@@ -278,54 +277,45 @@ the project, and each must be caught. The table below lists them.
 The CI run of commit 1117525 (.ci/run in a fresh clone with an empty HOME,
 with nothing else running on the machine) took 34 min 24 s on eight cores
 and 13,205 s of CPU, within the 40 min that CI may take and over the 30 min
-aim. signoff/aldref.toml took 2041 s of wall time, 1588 s of it in its spec
-check and 452 s in its faults check, and signoff/aldref_amp.toml, which ran
-beside it, 762 s. The table below gives each bench's share of the summed
-run time, as scripts/bench_time.py reads it from the two output folders.
-Runs overlapped with the other configuration's, so a run's time is longer
-than its CPU time alone.
+aim. The CI run of commit 7b941d8, after the start-up, reset, load and
+mirror changes and with psrr_dc_low_supply added, took 51 min 32 s and
+17,637 s of CPU with nothing else running: signoff/aldref.toml 3066 s
+(spec check 2272 s, faults check 794 s) and signoff/aldref_amp.toml, which
+ran beside it, 681 s. signoff/pending lists this as ci_time. The table
+below gives each bench's share of the summed run time of that run, as
+scripts/bench_time.py reads it from the two output folders. Runs
+overlapped with the other configuration's, so a run's time is longer than
+its CPU time alone. At ss_cold the transient operating point of every
+Newton-operating-point bench (psrr twice, loop, noise and psrr under
+vref_leg_length) failed, and benches/newton_op.py then ran its ramped
+transient, 494 to 790 s a run against about 100 s elsewhere.
 
 | Bench | Runs | Run time | Share |
 |---|---|---|---|
-| powerup (3 corners, 30 samples) | 33 | 7085 s | 37.5 % |
-| amptrim (30 samples) | 30 | 5681 s | 30.1 % |
-| tempco (3 corners, 30 samples) | 33 | 4557 s | 24.1 % |
-| psrr under the fault vref_leg_length | 3 | 526 s | 2.8 % |
-| startup under the fault sense_ratio | 3 | 311 s | 1.6 % |
-| startup_slow | 3 | 260 s | 1.4 % |
-| startup | 3 | 140 s | 0.7 % |
-| psrr | 3 | 123 s | 0.6 % |
-| loop | 3 | 111 s | 0.6 % |
-| noise | 3 | 107 s | 0.6 % |
-
-The CI run of commit 4899289, after the start-up, reset and load changes,
-took 39 min 50 s and 11,757 s of CPU with nothing else running until its
-last 12 min, and its tempco runs stopped at their first line (see section
-4), which left out about 33 runs of 2 to 3 min each. With them back, CI
-would pass 40 min. Its faults check took 750 s, because under
-vref_leg_length at ss_cold the transient operating point failed and the
-ramped transient followed, and the loop at ff_hot took the same path (4.5
-min more). signoff/pending lists this as ci_time.
-
-One run of psrr under the fault vref_leg_length at ss_cold took 7.5 min,
-the tail of the faults check, because the power-up state at 50 ns steps
-stopped and the ramped transient followed. The power-up state of
-benches/newton_op.py went back to 10 ns steps after that run, which took
-1.5 min for the same faulted case on a loaded machine; CI has not been run
-on that change yet.
+| powerup (3 corners, 30 samples) | 33 | 7829 s | 34.6 % |
+| amptrim (30 samples) | 30 | 4977 s | 22.0 % |
+| tempco (3 corners, 30 samples) | 33 | 4894 s | 21.6 % |
+| psrr (3 corners, each also at 1.08 V) | 6 | 1414 s | 6.2 % |
+| psrr under the fault vref_leg_length | 3 | 935 s | 4.1 % |
+| loop | 3 | 735 s | 3.2 % |
+| noise | 3 | 732 s | 3.2 % |
+| startup_span | 6 | 411 s | 1.8 % |
+| startup_span under the fault sense_ratio | 6 | 293 s | 1.3 % |
+| startup_slow | 3 | 267 s | 1.2 % |
+| startup | 3 | 166 s | 0.7 % |
 
 ## 6. Open items
 
 Every figure not yet met and every part not built yet is listed in
 signoff/pending with its reason, and `make test` prints the list. The main
-open items are the noise stretch row (319 to 361 uV against 200 uV), the
+open items are the noise stretch row (338 to 386 uV against 200 uV), the
 VREF sigma at ff_hot (2.29 mV over 30 samples against the 2.13 mV budget,
-runs/mismatch, not rerun since the load, reset and start-up changes), the
-budgets still missed (READY at 38.5 us against 36 us, the residual for a forced +12 mV at two crossings, leakage into VG read by
-no row) and the review findings R2, R5 and R6 (doc/design_review.rst,
-section 4). The model, the logic bench, the reset test, the flow, the
-faults aimed at the model and the logic, and the buffered VREF output are
-not built yet.
+runs/mismatch, not rerun since the load, reset, start-up and mirror changes), the
+budgets still missed (READY at 38.5 us against 36 us, the residual for a
+forced +12 mV at two crossings, leakage into VG read by no row) and the
+review findings R2, R5 and R6 (doc/design_review.rst, section 4). The
+model, the logic bench, the reset test, the flow, the faults aimed at the
+model and the logic, and the buffered VREF output are not built yet.
 
 The design notes (doc/design_notes.md) keep each design failure met with
 its cause and fix, and the review table (doc/design_review.rst) gives each
