@@ -24,11 +24,14 @@ status=0
     echo "# command: sh runs/crossings/newton.sh $BENCH (make crossings-$BENCH); corners in runs/crossings/crossings.toml; exit status $status"
     grep -v '^$' "$OUT.txt"
     for folder in "$OUT"/spec/"$BENCH"/*/; do
+        [ -d "$folder" ] || continue
         case=$(basename "$folder")
         if [ -f "$folder/powerup.log" ]; then
             echo "state at $case: power-up transient (the transient operating point failed or ended unpowered)"
-        else
+        elif [ -f "$folder/state.log" ]; then
             echo "state at $case: transient operating point"
+        else
+            echo "state at $case: none, the run stopped before its state"
         fi
     done
 } > "$HERE/${BENCH}_newton.txt"
